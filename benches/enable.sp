@@ -1,0 +1,46 @@
+biora bias settling after enable rises
+.include build/netlists/core.top.spice
+.include spice/biora.spice
+
+xdut port1 port2 en vdd 0 biora
+
+* supply ramps from 0 v with en low, en rises at 1 us through 1 kohm
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+ven enable 0 pwl(0 0 1u 0 1.001u {vdd})
+ren enable en 1k
+r1 port1 0 50
+cpad1 port1 0 50f
+r2 port2 0 50
+cpad2 port2 0 50f
+
+.control
+save vdd#branch l.xdut.xls.l1#branch
+tran 5n 6u 0 10n
+
+let stop_time = 6u
+let reference_time = 1u
+let input_design = 7m
+let supply = -vdd#branch
+let input = l.xdut.xls.l1#branch
+let last = length(time) - 1
+let supply_final = supply[last]
+let input_final = input[last]
+let supply_out = abs(supply - supply_final) gt 0.01*abs(supply_final)
+let input_out = abs(input - input_final) gt 0.01*abs(input_final)
+let either_out = (supply_out + input_out) gt 0
+let settle_us = (vecmax(time*either_out) - reference_time)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+print input_final supply_final
+if time[last] < stop_time*0.999
+  echo "error: the transient stopped early"
+else
+  if input_final < input_design/2
+    echo "input-stage current below half its design value, no settling time"
+  else
+    print settle_us
+  end
+end
+.endc
+.end

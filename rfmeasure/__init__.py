@@ -1,0 +1,5 @@
+"""RF figures from ngspice benches: S-parameters, stability and noise figure."""
+
+from rfmeasure.files import MeasureError, read_wrdata, write_wrdata
+
+__all__ = ["MeasureError", "read_wrdata", "write_wrdata"]
