@@ -12,7 +12,7 @@ r2 port2 0 50
 cpad2 port2 0 50f
 
 .control
-save vdd#branch l.xdut.xls.l1#branch xdut.x1 xdut.srcn xdut.x2 xdut.xstage2.drain_a xdut.xstage2.source_b xdut.xbuffer.source
+save vdd vdd#branch l.xdut.xls.l1#branch xdut.x1 xdut.srcn xdut.x2 xdut.xstage2.drain_a xdut.xstage2.source_b xdut.xbuffer.source
 tran 10n 5u 0 20n
 
 let last = length(time) - 1

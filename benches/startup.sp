@@ -18,7 +18,7 @@ tran 5n 20u 0 10n
 
 let stop_time = 20u
 let reference_time = 10u
-let input_design = 7m
+let input_design = 6m
 let supply = -vdd#branch
 let input = l.xdut.xls.l1#branch
 let last = length(time) - 1
@@ -27,7 +27,8 @@ let input_final = input[last]
 let supply_out = abs(supply - supply_final) gt 0.01*abs(supply_final)
 let input_out = abs(input - input_final) gt 0.01*abs(input_final)
 let either_out = (supply_out + input_out) gt 0
-let settle_us = (vecmax(time*either_out) - reference_time)*1e6
+* 10 ns steps, so the figure is rounded up to 0.01 us
+let settle_us = ceil((vecmax(time*either_out) - reference_time)*1e8)/100
 if settle_us < 0
   let settle_us = 0
 end

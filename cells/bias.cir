@@ -29,10 +29,10 @@ XMOFF2 VBN2 enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; leakage only when o
 XMOFFT VBT enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; leakage only when off
 
 * input stage replica
-XMP3A VBN1 pgate VDD VDD sg13_lv_pmos w=77u l=1.75u ng=11 m=1 ; 5.5 units each
-XMP3B VBN1 pgate VDD VDD sg13_lv_pmos w=77u l=1.75u ng=11 m=1 ; 5.5 units each
-XMP3C VBN1 pgate VDD VDD sg13_lv_pmos w=77u l=1.75u ng=11 m=1 ; 5.5 units each
-XMP3D VBN1 pgate VDD VDD sg13_lv_pmos w=77u l=1.75u ng=11 m=1 ; 5.5 units each
+XMP3A VBN1 pgate VDD VDD sg13_lv_pmos w=70u l=1.75u ng=10 m=1 ; 5 units each, 6 ma in m1n
+XMP3B VBN1 pgate VDD VDD sg13_lv_pmos w=70u l=1.75u ng=10 m=1 ; 5 units each, 6 ma in m1n
+XMP3C VBN1 pgate VDD VDD sg13_lv_pmos w=70u l=1.75u ng=10 m=1 ; 5 units each, 6 ma in m1n
+XMP3D VBN1 pgate VDD VDD sg13_lv_pmos w=70u l=1.75u ng=10 m=1 ; 5 units each, 6 ma in m1n
 XMR1A VBN1 VBN1 repsrc VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; m1n density, 2 um fingers
 XMR1B VBN1 VBN1 repsrc VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; m1n density, 2 um fingers
 XMR1C VBN1 VBN1 repsrc VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; m1n density, 2 um fingers
@@ -41,14 +41,14 @@ XMR1E VBN1 VBN1 repsrc VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; m1n density, 2 u
 XRREP repsrc VSS VSS rppd w=10u l=0.7u m=1 b=0 ; coil 4 ohm scaled by 128/20
 
 * stage 2 replica
-XMP4 VBN2 pgate VDD VDD sg13_lv_pmos w=68u l=1.75u ng=10 m=1 ; trimmed for 2.5 ma in m2a
+XMP4 VBN2 pgate VDD VDD sg13_lv_pmos w=61.2u l=1.75u ng=9 m=1 ; trimmed for 3 ma in m2a
 XMR2A VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um fingers
 XMR2B VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um fingers
 XMR2C VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um fingers
 XMR2D VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um fingers
 
 * buffer tail reference
-XMP5 VBT pgate VDD VDD sg13_lv_pmos w=32u l=1.75u ng=5 m=1 ; trimmed for 4.5 ma in tail
+XMP5 VBT pgate VDD VDD sg13_lv_pmos w=16u l=1.75u ng=2 m=1 ; trimmed for 4.2 ma in tail
 XMR3 VBT VBT VSS VSS sg13_lv_nmos w=2.5u l=0.26u ng=1 m=1 ; one tail finger, 1/40
 XCT VBT VSS cap_cmim w=36u l=36u m=1 ; 2 pf, tail gates quiet at rf
 
