@@ -23,6 +23,15 @@ let real_max_ohm = vecmax(real_part)
 let real_3g1_ohm = real_part[0]
 let real_6g85_ohm = real_part[75]
 let real_10g6_ohm = real_part[150]
-print real_min_ohm real_max_ohm real_3g1_ohm real_6g85_ohm real_10g6_ohm
+
+* series c and l of the branch from its reactance at 3.1 and 6.85 ghz
+let reactance = imag(zin)
+let omega = 2*pi*real(frequency)
+let x_low = reactance[0]/omega[0]
+let x_mid = reactance[75]/omega[75]
+let elastance = (x_low - x_mid)/(1/omega[75]^2 - 1/omega[0]^2)
+let c_in_pf = 1e12/elastance
+let l_series_nh = (x_mid + elastance/omega[75]^2)*1e9
+print real_min_ohm real_max_ohm real_3g1_ohm real_6g85_ohm real_10g6_ohm c_in_pf l_series_nh
 .endc
 .end

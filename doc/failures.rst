@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while designing biora, with its cause and its fix. Figures
+come from ``signoff sim`` runs of the benches named, on the schematic.
+
+S11 at fast_hot
+---------------
+
+The first sizing gave S11 of -6.7 dB at fast_hot and -8.0 dB at fast_cold,
+while tt read -9.5 dB (sparam bench). The input's real part climbed from 50 ohm
+at 3.1 GHz to 127 ohm near 10 GHz at fast_hot.
+
+Cause: Lx makes X1 inductive toward the upper band edge. The feedback current
+through the input devices' Cgd then carries a negative conductance that grows
+with the first stage's gain and with frequency, and it lifts the input's real
+part. The constant-gm reference runs 1.59 times the typical current at
+fast_hot, so the effect is largest there. With Lx cut to 0.01 nH, S11 at
+fast_hot read -10.0 dB, which confirmed the cause.
+
+Fix: the ladder and stage 2 passives were searched over all five corners at
+once, with the sparam and noise benches of each corner in every step. Lx went
+from 3.82 to 2.92 nH, the X1 load rppd from 140 to 177 ohm, Ls and Lsp from
+0.66 to 0.60 nH, Lp from 4.0 to 3.6 nH, Lint from 2.05 to 1.57 nH, Cint from
+1.18 to 0.90 pF and Lch from 4.8 to 6.1 nH. S11 is now -10.4 dB at fast_hot
+and at most -10.8 dB at the other corners, for 1.1 dB less S21 at slow_cold.
+
+Stack headroom at the slow corners
+----------------------------------
+
+The stack_headroom row holds the least Vds of M1n, M2a, M2b and the buffer tail
+above 0.40 V, which is the largest saturation voltage of those devices at any
+corner (0.30 V, M1n at fast_hot, headroom bench with ``--schematic``) plus
+0.1 V. The bias bench reads 0.288 V at slow_hot and 0.318 V at slow_cold, both
+on M2a, with M1n at 0.302 V and 0.335 V.
+
+Cause: M1n's Vds is VDD less Vsg of M1p, and M2a's is VDD less Vgs of M2b and
+the DC drop of Lch (33 ohm at 3 mA). At 1.08 V and ss both gate voltages are
+near 0.7 V.
+
+Attempts, each recorded with its result:
+
+1. M1p widened from four to six and to eight units, nothing else changed.
+   M1n's Vds at slow_hot rose by 53 and 87 mV, but S11 at fast_hot fell to
+   -8.6 and -7.4 dB because C_in grew.
+2. M1p at eight units, M2b at six and the follower at five, with the passives
+   searched again over the five corners and the least stack voltage in the
+   cost. After two passes S21 at slow_cold was 9.7 dB, NF at slow_hot 5.2 dB
+   and S11 at fast_hot -7.7 dB, with the stacks still at 0.33 V. Not adopted.
+3. The passives and the finger counts of M1p, M2b and the follower searched
+   together, from the adopted design, with each device's Vds at both slow
+   corners in the cost. Every 10 mV gained on the least stack voltage cost
+   about 0.5 dB of S21 at slow_cold. At M1n 0.338 V, M2a 0.341 V and the tail 0.399 V (slow_hot), S21
+   at slow_cold had fallen to 11.0 dB, NF at slow_hot risen to 4.8 dB and S11
+   at fast_hot to -9.3 dB, still 60 mV short of the bar. Stopped there and
+   not adopted, because the gain margin that the drawn core needs was gone.
+
+The bar could be met only with a lower saturation voltage at fast_hot (where
+the constant-gm reference runs 1.59 times the typical current) or with the
+supply-referenced biasing of M1p and M2b changed, and both change the
+architecture. The row stays on the pending list with its figure.
+
+Started-reference threshold of the settle decks
+-----------------------------------------------
+
+The settle decks first took half of the 7 mA planned for the pair as their
+test that the reference had started. The pair runs 6.3 mA at tt and 3.6 mA at
+slow_cold, so a working reference at slow_cold passed the test by 2%. The
+threshold is now half of the 6 mA design value.
+
+Coil cell not found
+-------------------
+
+With the coil model reached only through the configuration's SPICE include,
+signoff gave no value for any bench and reported that the schematic of stage2
+has no ``.subckt coil``, which stage2 uses. A leaf cell must find every
+subcircuit it uses among the listed cells, so the coil is now also listed as a
+cell whose schematic is ``spice/coil.spice``.
