@@ -23,6 +23,16 @@ let vdsat_m1n_v = m1n[last]
 let vdsat_m2a_v = m2a[last]
 let vdsat_m2b_v = m2b[last]
 let vdsat_tail_v = tail[last]
-print vdsat_m1n_v vdsat_m2a_v vdsat_m2b_v vdsat_tail_v
+let vdsat_max_v = vdsat_m1n_v
+if vdsat_m2a_v > vdsat_max_v
+  let vdsat_max_v = vdsat_m2a_v
+end
+if vdsat_m2b_v > vdsat_max_v
+  let vdsat_max_v = vdsat_m2b_v
+end
+if vdsat_tail_v > vdsat_max_v
+  let vdsat_max_v = vdsat_tail_v
+end
+print vdsat_m1n_v vdsat_m2a_v vdsat_m2b_v vdsat_tail_v vdsat_max_v
 .endc
 .end

@@ -83,8 +83,10 @@ voltage that the headroom bench reads with ``--schematic``:
      - 0.630
      - 0.299 (M1n)
 
-The project's stack_headroom row asks for 0.40 V, the largest saturation
-voltage (0.30 V) plus 0.1 V, and is unmet at both slow corners. The design
+The project's stack_vdsat row holds the largest saturation voltage at 0.30 V
+or less at every corner, and its stack_headroom row asks for a least Vds of
+0.40 V, which is that bound plus 0.1 V. stack_headroom is unmet at both slow
+corners. The design
 failures list the attempts.
 
 Changes from the published design
@@ -106,8 +108,11 @@ University, 2009), which was simulated after layout in a 0.18 um CMOS process.
   also carries the DC current, so Lch drops about 0.1 V.
 * **Wiring.** The published design took its wiring from an EM solver. Here
   the drawn core is to be extracted (capacitance only) and put back into the
-  whole amplifier, while the coils stay outside it. Until the core is drawn,
-  the schematics carry estimated wire loads (the kit's cparasitic).
+  whole amplifier, while the coils stay outside it. The sparam and noise
+  decks will then instantiate the core netlist extracted in the same run, at
+  every corner, and fail when it is missing, so that the s21 and s11 rows see
+  the wiring at GATE and X1. Until the core is drawn, the schematics carry
+  estimated wire loads (the kit's cparasitic).
 * **Degeneration of both devices.** The published input stage returns M1p's
   source to the supply. biora degenerates it by Lsp and decouples the supply
   at the far end of Lsp, so that M1p's gm adds to the input's real part.

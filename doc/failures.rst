@@ -30,8 +30,8 @@ Stack headroom at the slow corners
 
 The stack_headroom row holds the least Vds of M1n, M2a, M2b and the buffer tail
 above 0.40 V, which is the largest saturation voltage of those devices at any
-corner (0.30 V, M1n at fast_hot, headroom bench with ``--schematic``) plus
-0.1 V. The bias bench reads 0.288 V at slow_hot and 0.318 V at slow_cold, both
+corner (0.30 V, M1n at fast_hot, headroom bench, held by the stack_vdsat
+row) plus 0.1 V. The bias bench reads 0.288 V at slow_hot and 0.318 V at slow_cold, both
 on M2a, with M1n at 0.302 V and 0.335 V.
 
 Cause: M1n's Vds is VDD less Vsg of M1p, and M2a's is VDD less Vgs of M2b and

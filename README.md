@@ -33,7 +33,35 @@ outside it.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/biora.toml`, run on
+2026-12-23 on the sources of this revision (SIGNOFF OPEN). Its wall time was
+19 s on 8 cores, with both planted faults caught. Every figure is from the
+schematic netlists with estimated wire loads. None is from an extracted layout
+or from the model, since neither exists yet. Worst is the worst value over the
+five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row
+applies.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 18.56 dB | tt | met |
+| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -11.18 dB | tt | met |
+| S21, 3.1 to 10.6 GHz | at least 10 dB | 13.49 dB | slow_cold | met |
+| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.39 dB | fast_hot | met |
+| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 4.51 dB | slow_hot | met |
+| K, 0.5 to 30 GHz | above 1 | 9.22 | fast_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.256 | fast_hot | met |
+| settling after a 10 us supply ramp | at most 2 us | 0.07 us | slow_hot | met |
+| settling after enable rises | at most 2 us | 0.80 us | slow_hot | met |
+| input-stage current, sigma over mean, 30 samples | at most 5% | 1.7% | tt | met |
+| supply power at 1.2 V, 27 C | at most 24 mW | 18.27 mW | tt | met |
+| noise figure at 6.85 GHz (stretch) | at most 4 dB | 2.52 dB | tt | met |
+| model against transistors, S21 at 6.85 GHz | at most 1 dB | | | pending, no model yet |
+| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | | | not measured, no model yet |
+| least Vds of the stacked devices (own row) | at least 0.40 V | 0.288 V | slow_hot | unmet, pending |
+| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.299 V | fast_hot | met |
+
+What is not met or not built yet is listed in `signoff/pending`, which CI
+prints.
 
 ## Commands
 
