@@ -48,7 +48,7 @@ XMR2C VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um f
 XMR2D VBN2 VBN2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; m2a density, 2 um fingers
 
 * buffer tail reference
-XMP5 VBT pgate VDD VDD sg13_lv_pmos w=16u l=1.75u ng=2 m=1 ; trimmed for 4.2 ma in tail
+XMP5 VBT pgate VDD VDD sg13_lv_pmos w=16u l=1.75u ng=2 m=1 ; trimmed for 4.5 ma in tail
 XMR3 VBT VBT VSS VSS sg13_lv_nmos w=2.5u l=0.26u ng=1 m=1 ; one tail finger, 1/76 of the tail
 XCT VBT VSS cap_cmim w=36u l=36u m=1 ; 2 pf, tail gates quiet at rf
 
