@@ -14,7 +14,7 @@ venv: $(PYTHON_VENV)/.installed
 
 $(PYTHON_VENV)/.installed: pyproject.toml
 	python3 -m venv $(PYTHON_VENV)
-	$(PYTHON_VENV)/bin/pip install --no-cache-dir --quiet numpy scikit-rf pytest
+	$(PYTHON_VENV)/bin/pip install --no-cache-dir --quiet pytest
 	$(PYTHON_VENV)/bin/pip install --no-cache-dir --quiet -e .
 	touch $@
 
