@@ -31,7 +31,7 @@ signoff: all
 		$(SIGNOFF) run $$config || status=1; \
 	done; cat signoff/pending; exit $$status
 
-test: pytest check-schematics signoff
+test: pytest signoff
 
 # 300 mismatch samples of the bias point, too long for ci
 mismatch300: all

@@ -12,17 +12,20 @@ r2 port2 0 50
 cpad2 port2 0 50f
 
 .control
-save @n.xdut.xcore.xinput.xm1n1.nsg13_lv_nmos[vdss] @n.xdut.xstage2.xm2a1.nsg13_lv_nmos[vdss] @n.xdut.xstage2.xm2b1.nsg13_lv_nmos[vdss] @n.xdut.xbuffer.xmt1.nsg13_lv_nmos[vdss]
+save vdd
 tran 10n 5u 0 20n
-let last = length(time) - 1
-let m1n = @n.xdut.xcore.xinput.xm1n1.nsg13_lv_nmos[vdss]
-let m2a = @n.xdut.xstage2.xm2a1.nsg13_lv_nmos[vdss]
-let m2b = @n.xdut.xstage2.xm2b1.nsg13_lv_nmos[vdss]
-let tail = @n.xdut.xbuffer.xmt1.nsg13_lv_nmos[vdss]
-let vdsat_m1n_v = m1n[last]
-let vdsat_m2a_v = m2a[last]
-let vdsat_m2b_v = m2b[last]
-let vdsat_tail_v = tail[last]
+
+* the units are vector instances (xm1n[1] and so on), and the first bracket
+* of a name ends the device in @device[parameter], so show reports vdss at
+* the last time point and sed takes the value from its report
+show n.xdut.xcore.xinput.xm1n[1].nsg13_lv_nmos : vdss > vdss_m1n.txt
+show n.xdut.xstage2.xm2a[1].nsg13_lv_nmos : vdss > vdss_m2a.txt
+show n.xdut.xstage2.xm2b[1].nsg13_lv_nmos : vdss > vdss_m2b.txt
+show n.xdut.xbuffer.xmt[1].nsg13_lv_nmos : vdss > vdss_tail.txt
+let vdsat_m1n_v = `sed -n 's/^ *vdss  *//p' vdss_m1n.txt`
+let vdsat_m2a_v = `sed -n 's/^ *vdss  *//p' vdss_m2a.txt`
+let vdsat_m2b_v = `sed -n 's/^ *vdss  *//p' vdss_m2b.txt`
+let vdsat_tail_v = `sed -n 's/^ *vdss  *//p' vdss_tail.txt`
 let vdsat_max_v = vdsat_m1n_v
 if vdsat_m2a_v > vdsat_max_v
   let vdsat_max_v = vdsat_m2a_v

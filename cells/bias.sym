@@ -7,27 +7,27 @@ template="name=X1"
 V {}
 S {}
 E {}
-L 4 -40 -40 40 -40 {}
-L 4 40 -40 40 40 {}
-L 4 -40 40 40 40 {}
-L 4 -40 -40 -40 40 {}
-L 4 -60 -20 -40 -20 {}
-L 4 -60 0 -40 0 {}
-L 4 -60 20 -40 20 {}
-L 4 40 -20 60 -20 {}
-L 4 40 0 60 0 {}
-L 4 40 20 60 20 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=EN dir=inout}
-B 5 -62.5 -2.5 -57.5 2.5 {name=VBN1 dir=inout}
-B 5 -62.5 17.5 -57.5 22.5 {name=VBN2 dir=inout}
-B 5 57.5 -22.5 62.5 -17.5 {name=VBT dir=inout}
-B 5 57.5 -2.5 62.5 2.5 {name=VDD dir=inout}
-B 5 57.5 17.5 62.5 22.5 {name=VSS dir=inout}
-T {EN} -35 -26 0 0 0.2 0.2 {}
-T {VBN1} -35 -6 0 0 0.2 0.2 {}
-T {VBN2} -35 14 0 0 0.2 0.2 {}
-T {VBT} 35 -26 0 1 0.2 0.2 {}
-T {VDD} 35 -6 0 1 0.2 0.2 {}
-T {VSS} 35 14 0 1 0.2 0.2 {}
-T {@symname} -40 -60 0 0 0.25 0.25 {}
-T {@name} -40 -80 0 0 0.25 0.25 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 40 80 40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -40 80 -40 {}
+L 4 60 0 80 0 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 77.5 37.5 82.5 42.5 {name=EN dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBN1 dir=out}
+B 5 77.5 -42.5 82.5 -37.5 {name=VBN2 dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=VBT dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {EN} 55 34 0 1 0.15 0.15 {}
+T {VBN1} -55 -6 0 0 0.15 0.15 {}
+T {VBN2} 55 -46 0 1 0.15 0.15 {}
+T {VBT} 55 -6 0 1 0.15 0.15 {}
+T {VDD} 0 -56 0 0 0.15 0.15 {hcenter=true}
+T {VSS} 0 44 0 0 0.15 0.15 {hcenter=true}
+T {@symname} 0 24 0 0 0.2 0.2 {hcenter=true}
+T {@name} -60 -100 0 0 0.2 0.2 {}

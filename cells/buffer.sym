@@ -18,7 +18,7 @@ L 4 -60 10 -40 10 {}
 L 4 -60 30 -40 30 {}
 B 5 -62.5 -32.5 -57.5 -27.5 {name=IN dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=OUT dir=out}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=VBT dir=inout}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=VBT dir=in}
 B 5 -62.5 7.5 -57.5 12.5 {name=VDD dir=inout}
 B 5 -62.5 27.5 -57.5 32.5 {name=VSS dir=inout}
 T {IN} -35 -36 0 0 0.2 0.2 {}

@@ -21,14 +21,14 @@ L 4 50 -20 70 -20 {}
 L 4 50 0 70 0 {}
 L 4 50 20 70 20 {}
 L 4 50 40 70 40 {}
-B 5 -72.5 -42.5 -67.5 -37.5 {name=PAD dir=inout}
-B 5 -72.5 -22.5 -67.5 -17.5 {name=GATE dir=inout}
+B 5 -72.5 -42.5 -67.5 -37.5 {name=PAD dir=in}
+B 5 -72.5 -22.5 -67.5 -17.5 {name=GATE dir=in}
 B 5 -72.5 -2.5 -67.5 2.5 {name=SRCN dir=inout}
 B 5 -72.5 17.5 -67.5 22.5 {name=SRCP dir=inout}
-B 5 -72.5 37.5 -67.5 42.5 {name=X1 dir=inout}
-B 5 67.5 -42.5 72.5 -37.5 {name=VBN2 dir=inout}
-B 5 67.5 -22.5 72.5 -17.5 {name=VBT dir=inout}
-B 5 67.5 -2.5 72.5 2.5 {name=EN dir=inout}
+B 5 -72.5 37.5 -67.5 42.5 {name=X1 dir=out}
+B 5 67.5 -42.5 72.5 -37.5 {name=VBN2 dir=out}
+B 5 67.5 -22.5 72.5 -17.5 {name=VBT dir=out}
+B 5 67.5 -2.5 72.5 2.5 {name=EN dir=in}
 B 5 67.5 17.5 72.5 22.5 {name=VDD dir=inout}
 B 5 67.5 37.5 72.5 42.5 {name=VSS dir=inout}
 T {PAD} -45 -46 0 0 0.2 0.2 {}
