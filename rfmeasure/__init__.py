@@ -1,4 +1,4 @@
-"""RF figures from ngspice benches: S-parameters, stability and noise figure."""
+"""RF figures from ngspice benches: S-parameters, stability, noise figure and intercept."""
 
 from rfmeasure.files import MeasureError, read_wrdata, write_wrdata
 

@@ -24,6 +24,9 @@ def parse(argv):
     noise = commands.add_parser("noise", help="noise figure referred to 290 K")
     noise.add_argument("--dir", help="data folder (default: $SIGNOFF_DIR)")
     noise.add_argument("--rs", type=positive, default=50.0, help="source resistance in ohm")
+
+    twotone = commands.add_parser("twotone", help="two-tone third-order intercept")
+    twotone.add_argument("--dir", help="data folder (default: $SIGNOFF_DIR)")
     return parser.parse_args(argv)
 
 
@@ -37,9 +40,12 @@ def measure(args):
     if args.command == "sparam":
         from rfmeasure import sparam
         results = sparam.figures(sparam.read_network(directory))
-    else:
+    elif args.command == "noise":
         from rfmeasure import noise
         results = noise.figures(*noise.noise_factor(directory, args.rs))
+    else:
+        from rfmeasure import twotone
+        results = twotone.figures(directory)
 
     for name, value in results.items():
         if not math.isfinite(value):

@@ -34,6 +34,19 @@ the same plot and has no such limit)::
     wrdata noise_onoise.txt onoise_spectrum
     ac lin 151 3.1G 10.6G
     wrdata noise_gain.txt v(out)
+
+The two-tone bench drives port 1 from two sine sources in series, whose sum
+is node ``source1``, through a noiseless 50 ohm resistor, and loads port 2
+with 50 ohm. It runs twice, at a lower and a higher power, and writes the EMF
+and the output on a uniform time grid that starts after the settling time and
+spans whole periods of the tones and of their third-order products::
+
+    tran 2p 13n 3n 2p
+    linearize v(source1) v(port2)
+    wrdata twotone_low.txt v(source1) v(port2)
+
+and the same three lines again for ``twotone_high.txt``. Both ends of the span
+are written, so the last sample repeats the first one period-wise.
 """
 
 import math
@@ -63,8 +76,8 @@ def _parse(path, text, columns):
     return np.array(rows)
 
 
-def read_wrdata(path, vectors, complex_values=True):
-    """Return (frequency, [vector, ...]) from a wrdata file of ``vectors`` vectors."""
+def read_wrdata(path, vectors, complex_values=True, scale="frequency"):
+    """Return (scale, [vector, ...]) from a wrdata file of ``vectors`` vectors."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -85,9 +98,9 @@ def read_wrdata(path, vectors, complex_values=True):
 
     for group in range(1, vectors):
         if not np.array_equal(data[:, group * width], frequency):
-            raise MeasureError(f"{path}: frequency columns of vector {group + 1} and vector 1 differ")
+            raise MeasureError(f"{path}: {scale} columns of vector {group + 1} and vector 1 differ")
     if np.any(np.diff(frequency) <= 0):
-        raise MeasureError(f"{path}: frequencies do not increase")
+        raise MeasureError(f"{path}: the {scale} column does not increase")
 
     values = []
     for group in range(vectors):

@@ -5,13 +5,17 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from rfmeasure.band import band_max, band_min
-from rfmeasure.files import check_same_grid, read_wrdata
+from rfmeasure.band import band_mask, band_max, band_min
+from rfmeasure.files import MeasureError, check_same_grid, read_wrdata
 
 Z0 = 50.0
 EMF = 1.0
 SIGNAL_BAND = (3.1e9, 10.6e9)
 STABILITY_BAND = (0.5e9, 30e9)
+
+# a turn near pi between neighbouring points unwraps either way, so the
+# group delay is refused well before that
+MAX_PHASE_STEP = np.pi / 2
 
 
 def read_network(directory):
@@ -43,12 +47,43 @@ def mu_factor(network):
         return (1 - np.abs(s11) ** 2) / denominator
 
 
+def group_delay(frequency, s21, low, high):
+    """-d(phase)/d(omega) of S21 at the points inside [low, high], in seconds."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = band_mask(frequency, low, high)
+    if frequency.size < 3:
+        raise MeasureError(f"{frequency.size} frequency points are too few for a group delay")
+
+    phase = np.unwrap(np.angle(s21))
+    steps = np.abs(np.diff(phase))
+    # only the steps that reach a point of the band bear on its derivative
+    steps[~(inside[:-1] | inside[1:])] = 0
+    worst = int(np.argmax(steps))
+    if steps[worst] > MAX_PHASE_STEP:
+        raise MeasureError(
+            f"S21 turns by {steps[worst]:.2f} rad from {frequency[worst] / 1e9:g} to "
+            f"{frequency[worst + 1] / 1e9:g} GHz, too coarse a sweep for its group delay")
+
+    # the whole sweep is differentiated, so a band edge uses its neighbour outside the band
+    # and only an edge at the end of the sweep takes a one-sided difference
+    delay = -np.gradient(phase, 2 * np.pi * frequency, edge_order=2)
+    return delay[inside]
+
+
 def figures(network):
     frequency = network.f
     with np.errstate(divide="ignore"):
         magnitude_db = 20 * np.log10(np.abs(network.s))
+    s21_min = band_min(frequency, magnitude_db[:, 1, 0], *SIGNAL_BAND)
+    s21_max = band_max(frequency, magnitude_db[:, 1, 0], *SIGNAL_BAND)
+    delay_ps = group_delay(frequency, network.s[:, 1, 0], *SIGNAL_BAND) * 1e12
     return {
-        "s21_min_db": band_min(frequency, magnitude_db[:, 1, 0], *SIGNAL_BAND),
+        "s21_min_db": s21_min,
+        "s21_max_db": s21_max,
+        "s21_ripple_db": s21_max - s21_min,
+        "gd_min_ps": float(delay_ps.min()),
+        "gd_max_ps": float(delay_ps.max()),
+        "gd_variation_ps": float(delay_ps.max() - delay_ps.min()) / 2,
         "s11_max_db": band_max(frequency, magnitude_db[:, 0, 0], *SIGNAL_BAND),
         "s22_max_db": band_max(frequency, magnitude_db[:, 1, 1], *SIGNAL_BAND),
         "s12_max_db": band_max(frequency, magnitude_db[:, 0, 1], *SIGNAL_BAND),

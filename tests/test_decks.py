@@ -64,6 +64,9 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
+SPARAM_FIGURES = {"s21_min_db", "s21_max_db", "s21_ripple_db", "gd_min_ps", "gd_max_ps", "gd_variation_ps",
+                  "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min"}
+
 PAD = pi_sparams(150.48, 37.35, 150.48)
 # available-gain loss of the pad between 50 ohm terminations
 PAD_LOSS = (1 - abs(PAD[1, 1]) ** 2) / abs(PAD[1, 0]) ** 2
@@ -72,13 +75,44 @@ PAD_LOSS = (1 - abs(PAD[1, 1]) ** 2) / abs(PAD[1, 0]) ** 2
 def test_pad_sparameters(tmp_path):
     figures = measure("sparam", simulate("pad_sparam.cir", tmp_path))
 
-    assert set(figures) == {"s21_min_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min"}
+    assert set(figures) == SPARAM_FIGURES
     assert figures["s21_min_db"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["s21_max_db"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["s21_ripple_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["gd_max_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["gd_min_ps"] == pytest.approx(0.0, abs=1e-3)
     assert figures["s12_max_db"] == pytest.approx(-6.0, abs=0.05)
     assert figures["s11_max_db"] < -30
     assert figures["s22_max_db"] < -30
     assert figures["k_min"] == pytest.approx(rollett_k(PAD), rel=0.01)
     assert figures["mu_min"] == pytest.approx(edwards_mu(PAD), rel=0.01)
+
+
+def test_delay_line_group_delay(tmp_path):
+    figures = measure("sparam", simulate("delay_sparam.cir", tmp_path))
+
+    assert set(figures) == SPARAM_FIGURES
+    assert figures["gd_min_ps"] == pytest.approx(100.0, abs=0.05)
+    assert figures["gd_max_ps"] == pytest.approx(100.0, abs=0.05)
+    assert figures["gd_variation_ps"] == pytest.approx(0.0, abs=0.02)
+    assert figures["s21_min_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["s21_ripple_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_lowpass_group_delay_falls_with_frequency(tmp_path):
+    figures = measure("sparam", simulate("lowpass_sparam.cir", tmp_path))
+
+    # tau / (1 + (w tau)^2) with tau = 10 ps, largest at the low edge
+    tau = 0.4e-12 * 50 / 2
+    at_low = tau / (1 + (2 * math.pi * 3.1e9 * tau) ** 2) * 1e12
+    at_high = tau / (1 + (2 * math.pi * 10.6e9 * tau) ** 2) * 1e12
+    assert figures["gd_max_ps"] == pytest.approx(at_low, abs=0.01)
+    assert figures["gd_min_ps"] == pytest.approx(at_high, abs=0.01)
+    assert figures["gd_variation_ps"] == pytest.approx((at_low - at_high) / 2, abs=0.01)
+
+    # |S21| falls as 1 / sqrt(1 + (w tau)^2), so the ripple is the edge-to-edge loss
+    assert figures["s21_max_db"] == pytest.approx(-10 * math.log10(1 + (2 * math.pi * 3.1e9 * tau) ** 2), abs=1e-3)
+    assert figures["s21_min_db"] == pytest.approx(-10 * math.log10(1 + (2 * math.pi * 10.6e9 * tau) ** 2), abs=1e-3)
 
 
 def test_pad_noise_figure_at_290k(tmp_path):
@@ -145,3 +179,25 @@ def test_swapped_ports_exchange_parameters(tmp_path):
     assert reverse["s22_max_db"] == pytest.approx(db(expected[0, 0]), abs=1e-3)
     assert reverse["k_min"] == pytest.approx(direct["k_min"], rel=1e-3)
     assert reverse["mu_min"] == pytest.approx(edwards_mu(expected[::-1, ::-1]), rel=0.01)
+
+
+def cubic_intercept_at(power_dbm, a1=10.0, a3=-4216.5):
+    """Intercept of y = a1 x + a3 x^3 read at one power, x being half the EMF."""
+    x = math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10)) / 2
+    tone = abs(a1 * x + 9 / 4 * a3 * x ** 3)
+    product = 3 / 4 * abs(a3) * x ** 3
+    return power_dbm + 10 * math.log10(tone / product)
+
+
+def test_cubic_two_tone_intercept(tmp_path):
+    figures = measure("twotone", simulate("cubic_twotone.cir", tmp_path))
+
+    # (4/3) |a1 / a3| / (2 50 ohm) is -15 dBm; the tone's own compression lowers the reading
+    assert 10 * math.log10(4 / 3 * 10 / 4216.5 / 100 / 1e-3) == pytest.approx(-15.0, abs=0.01)
+    assert figures["pin_low_dbm"] == pytest.approx(-45.0, abs=0.01)
+    assert figures["pin_high_dbm"] == pytest.approx(-35.0, abs=0.01)
+    assert figures["iip3_low_dbm"] == pytest.approx(cubic_intercept_at(-45.0), abs=0.05)
+    assert figures["iip3_high_dbm"] == pytest.approx(cubic_intercept_at(-35.0), abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(-15.0, abs=0.2)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)

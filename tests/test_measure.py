@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from rfmeasure import read_wrdata, write_wrdata
+from rfmeasure import MeasureError, read_wrdata, sparam, write_wrdata
 
 SPARAM_SWEEP = np.linspace(0.5e9, 30e9, 591)
 NOISE_SWEEP = np.linspace(3.1e9, 10.6e9, 151)
@@ -105,6 +105,121 @@ def test_s21_minimum_at_band_edge(tmp_path, edge, offset, other):
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-3)
 
 
+@pytest.mark.parametrize("edge, offset, other", [(3.1e9, 0.0, 10.6e9), (3.1e9, -100.0, 10.6e9),
+                                                 (10.6e9, 0.0, 3.1e9), (10.6e9, 100.0, 3.1e9)])
+def test_s21_maximum_at_band_edge(tmp_path, edge, offset, other):
+    frequency = SPARAM_SWEEP.copy()
+    s = np.tile(np.array([[0.1, 0.01], [2.0, 0.1]], dtype=complex), (len(frequency), 1, 1))
+    at_edge = int(np.argmin(np.abs(frequency - edge)))
+    frequency[at_edge] += offset
+    s[at_edge, 1, 0] = 4.0
+    s[np.argmin(np.abs(frequency - other)), 1, 0] = 3.0
+    s[np.argmin(np.abs(frequency - 3.05e9)), 1, 0] = 8.0
+    s[np.argmin(np.abs(frequency - 10.65e9)), 1, 0] = 8.0
+    write_sparam(tmp_path, frequency, s)
+
+    figures = figures_of(run("sparam", tmp_path))
+    assert figures["s21_max_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-3)
+    assert figures["s21_ripple_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-3)
+
+
+def test_s21_ripple_of_known_shape(tmp_path):
+    # 12 dB +- 1.5 dB, peaks at 3.1, 5.6, 8.1 and 10.6 GHz, troughs at 4.35, 6.85 and 9.35 GHz
+    frequency = SPARAM_SWEEP
+    gain_db = 12 + 1.5 * np.cos(2 * np.pi * (frequency - 3.1e9) / 2.5e9)
+    outside = (frequency < 3.1e9 - 1e3) | (frequency > 10.6e9 + 1e3)
+    gain_db[outside] = np.where(frequency[outside] < 3.1e9, 20.0, 2.0)
+    s = np.tile(np.array([[0.1, 0.01], [1.0, 0.1]], dtype=complex), (len(frequency), 1, 1))
+    s[:, 1, 0] = 10 ** (gain_db / 20)
+    write_sparam(tmp_path, frequency, s)
+
+    figures = figures_of(run("sparam", tmp_path))
+    assert figures["s21_max_db"] == pytest.approx(13.5, abs=1e-3)
+    assert figures["s21_min_db"] == pytest.approx(10.5, abs=1e-3)
+    assert figures["s21_ripple_db"] == pytest.approx(3.0, abs=1e-3)
+
+
+# group delay
+
+@pytest.mark.parametrize("delay", [100e-12, 1e-9])
+@pytest.mark.parametrize("gain", [2.0, -2.0])
+def test_group_delay_of_delay_line(tmp_path, delay, gain):
+    # 1 ns turns S21 by 0.31 rad a step and wraps its phase 30 times over the sweep
+    s = np.tile(np.array([[0.1, 0.01], [1.0, 0.1]], dtype=complex), (len(SPARAM_SWEEP), 1, 1))
+    s[:, 1, 0] = gain * np.exp(-2j * np.pi * SPARAM_SWEEP * delay)
+    write_sparam(tmp_path, SPARAM_SWEEP, s)
+
+    figures = figures_of(run("sparam", tmp_path))
+    assert figures["gd_min_ps"] == pytest.approx(delay * 1e12, abs=0.01)
+    assert figures["gd_max_ps"] == pytest.approx(delay * 1e12, abs=0.01)
+    assert figures["gd_variation_ps"] == pytest.approx(0.0, abs=0.005)
+
+
+def lowpass_delay(frequency, tau):
+    omega_tau = 2 * np.pi * frequency * tau
+    return tau / (1 + omega_tau ** 2)
+
+
+def test_group_delay_of_first_order_lowpass(tmp_path):
+    # S21 = 1 / (1 + j w tau): the delay is positive and falls with frequency,
+    # 9.634 ps at 3.1 GHz and 6.927 ps at 10.6 GHz for tau = 10 ps
+    tau = 10e-12
+    s = np.tile(np.array([[0.1, 0.01], [1.0, 0.1]], dtype=complex), (len(SPARAM_SWEEP), 1, 1))
+    s[:, 1, 0] = 1 / (1 + 2j * np.pi * SPARAM_SWEEP * tau)
+    write_sparam(tmp_path, SPARAM_SWEEP, s)
+
+    figures = figures_of(run("sparam", tmp_path))
+    high = lowpass_delay(3.1e9, tau) * 1e12
+    low = lowpass_delay(10.6e9, tau) * 1e12
+    assert figures["gd_max_ps"] == pytest.approx(high, abs=0.005)
+    assert figures["gd_min_ps"] == pytest.approx(low, abs=0.005)
+    assert figures["gd_variation_ps"] == pytest.approx((high - low) / 2, abs=0.005)
+
+
+def test_group_delay_at_ends_of_sweep():
+    # a sweep that stops at the band edges leaves one-sided differences there
+    frequency = np.linspace(3.1e9, 10.6e9, 151)
+    tau = 10e-12
+    s21 = 1 / (1 + 2j * np.pi * frequency * tau)
+    delay = sparam.group_delay(frequency, s21, 3.1e9, 10.6e9)
+    assert delay.size == 151
+    np.testing.assert_allclose(delay, lowpass_delay(frequency, tau), rtol=1e-4)
+
+    delay = sparam.group_delay(frequency, 3 * np.exp(-2j * np.pi * frequency * 250e-12), 3.1e9, 10.6e9)
+    np.testing.assert_allclose(delay, 250e-12, rtol=1e-6)
+
+
+def test_group_delay_needs_three_points():
+    frequency = np.array([3.1e9, 10.6e9])
+    with pytest.raises(MeasureError, match="too few"):
+        sparam.group_delay(frequency, np.ones(2, dtype=complex), 3.1e9, 10.6e9)
+
+
+@pytest.mark.parametrize("at", [3.05e9, 10.6e9])
+def test_phase_jump_at_band_fails(tmp_path, at):
+    s = np.tile(np.array([[0.1, 0.01], [2.0, 0.1]], dtype=complex), (len(SPARAM_SWEEP), 1, 1))
+    s[SPARAM_SWEEP > at + 1e3, 1, 0] *= -1
+    write_sparam(tmp_path, SPARAM_SWEEP, s)
+    assert_fails(run("sparam", tmp_path), "too coarse")
+
+
+def test_phase_jump_outside_band_is_ignored(tmp_path):
+    s = np.tile(np.array([[0.1, 0.01], [2.0, 0.1]], dtype=complex), (len(SPARAM_SWEEP), 1, 1))
+    s[SPARAM_SWEEP > 10.65e9 + 1e3, 1, 0] *= -1
+    s[SPARAM_SWEEP < 3.05e9 - 1e3, 1, 0] *= -1
+    write_sparam(tmp_path, SPARAM_SWEEP, s)
+    figures = figures_of(run("sparam", tmp_path))
+    assert figures["gd_max_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_delay_too_long_for_sweep_fails(tmp_path):
+    # 6 ns turns S21 by 1.9 rad in 50 MHz
+    s = np.tile(np.array([[0.1, 0.01], [1.0, 0.1]], dtype=complex), (len(SPARAM_SWEEP), 1, 1))
+    s[:, 1, 0] = np.exp(-2j * np.pi * SPARAM_SWEEP * 6e-9)
+    write_sparam(tmp_path, SPARAM_SWEEP, s)
+    assert_fails(run("sparam", tmp_path), "too coarse")
+
+
 def test_reader_layout(tmp_path):
     # two complex vectors as ngspice 45 wrdata writes them, each led by its own scale column
     path = tmp_path / "sparam_port1.txt"
@@ -158,9 +273,20 @@ def noise_case(folder):
     return write_noise(folder, NOISE_SWEEP, 2e-10, 0.5)
 
 
+def twotone_case(folder):
+    # y = 10 x - 4216.5 x^3 behind a matched input, -15 dBm intercept
+    time = 3e-9 + 2e-12 * np.arange(5001)
+    for name, power in [("twotone_low.txt", -45), ("twotone_high.txt", -35)]:
+        peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        emf = peak * (np.sin(2 * np.pi * 6.8e9 * time) + np.sin(2 * np.pi * 6.9e9 * time))
+        write_wrdata(folder / name, time, [emf, 10 * emf / 2 - 4216.5 * (emf / 2) ** 3])
+    return folder
+
+
 CASES = {
     "sparam": (sparam_case, ["sparam_port1.txt", "sparam_port2.txt"]),
     "noise": (noise_case, ["noise_onoise.txt", "noise_gain.txt"]),
+    "twotone": (twotone_case, ["twotone_low.txt", "twotone_high.txt"]),
 }
 
 
@@ -212,10 +338,13 @@ def test_intact_case_passes(tmp_path, command):
     make, names = CASES[command]
     figures = figures_of(run(command, make(tmp_path)))
     assert figures
+    if command == "twotone":
+        assert figures["iip3_dbm"] == pytest.approx(-15.13, abs=0.01)
 
 
 @pytest.mark.parametrize("corrupt", CORRUPTIONS, ids=lambda function: function.__name__)
-@pytest.mark.parametrize("command, position", [("sparam", 0), ("sparam", 1), ("noise", 0), ("noise", 1)])
+@pytest.mark.parametrize("command, position", [("sparam", 0), ("sparam", 1), ("noise", 0), ("noise", 1),
+                                               ("twotone", 0), ("twotone", 1)])
 def test_damaged_file_fails(tmp_path, command, position, corrupt):
     make, names = CASES[command]
     path = make(tmp_path) / names[position]
@@ -223,7 +352,8 @@ def test_damaged_file_fails(tmp_path, command, position, corrupt):
     assert_fails(run(command, tmp_path), names[position])
 
 
-@pytest.mark.parametrize("command, position", [("sparam", 0), ("sparam", 1), ("noise", 0), ("noise", 1)])
+@pytest.mark.parametrize("command, position", [("sparam", 0), ("sparam", 1), ("noise", 0), ("noise", 1),
+                                               ("twotone", 0), ("twotone", 1)])
 def test_missing_file_fails(tmp_path, command, position):
     make, names = CASES[command]
     (make(tmp_path) / names[position]).unlink()
