@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: venv netlists
 
 include mk/netlists.mk
+include mk/layout.mk
 
 # measurement environment
 venv: $(PYTHON_VENV)/.installed

@@ -1,0 +1,481 @@
+import os
+
+import pya
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+output = os.path.join(root, "build", "gds", "core.gds")
+if os.path.exists(output):
+    os.remove(output)
+
+# devices: name, kind, w, l, ng, drain, gate, source
+# A row's tracks follow from its list. Dummies tie every terminal to one net,
+# so that LVS drops them.
+
+input_nmos = """
+    dummy nmos 4u 0.13u 2 VSS VSS VSS
+    M1N1 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N2 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N3 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N4 nmos 16u 0.13u 8 X1 GN SRCN
+    MR1A nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    MR1B nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    MR1C nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    MR1D nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    MR1E nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    M1N5 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N6 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N7 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N8 nmos 16u 0.13u 8 X1 GN SRCN
+    dummy nmos 4u 0.13u 2 VSS VSS VSS
+"""
+
+input_pmos = """
+    M1P1 pmos 50u 0.13u 25 X1 GP SRCP
+    M1P2 pmos 50u 0.13u 25 X1 GP SRCP
+    M1P3 pmos 50u 0.13u 25 X1 GP SRCP
+    M1P4 pmos 50u 0.13u 25 X1 GP SRCP
+"""
+
+mirrors = """
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+    MP3A pmos 70u 1.75u 10 VBN1 pgate VDD
+    MP4 pmos 61.2u 1.75u 9 VBN2 pgate VDD
+    MP3B pmos 70u 1.75u 10 VBN1 pgate VDD
+    MP1 pmos 14u 1.75u 2 ngate pgate VDD
+    MP2 pmos 14u 1.75u 2 pgate pgate VDD
+    MP3C pmos 70u 1.75u 10 VBN1 pgate VDD
+    MP5 pmos 16u 1.75u 2 VBT pgate VDD
+    MP3D pmos 70u 1.75u 10 VBN1 pgate VDD
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+"""
+
+beta_pair = """
+    dummy nmos 9u 3u 1 VSS VSS VSS
+    MN2A nmos 27u 3u 3 pgate ngate degen
+    MN2B nmos 27u 3u 3 pgate ngate degen
+    MN1 nmos 27u 3u 3 ngate ngate VSS
+    MN2C nmos 27u 3u 3 pgate ngate degen
+    MN2D nmos 27u 3u 3 pgate ngate degen
+    dummy nmos 9u 3u 1 VSS VSS VSS
+"""
+
+logic_nmos = """
+    MINVN nmos 0.5u 0.13u 1 enb EN VSS
+    MBUFN nmos 0.5u 0.13u 1 enbuf enb VSS
+    MSOFF nmos 0.5u 0.13u 1 start enb VSS
+    MSTART nmos 1u 1u 1 pgate start VSS
+    MSENSE nmos 3u 3u 1 start ngate VSS
+    MOFFN nmos 1u 0.13u 1 ngate enb VSS
+    MOFF1 nmos 1u 0.13u 1 VBN1 enb VSS
+    MOFF2 nmos 1u 0.13u 1 VBN2 enb VSS
+    MOFFT nmos 1u 0.13u 1 VBT enb VSS
+    MR2A nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR2B nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR2C nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR2D nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR3 nmos 2.5u 0.26u 1 VBT VBT VSS
+"""
+
+logic_pmos = """
+    MINVP pmos 1u 0.13u 1 enb EN VDD
+    MBUFP pmos 1u 0.13u 1 enbuf enb VDD
+    MOFFP pmos 1u 0.13u 1 pgate enbuf VDD
+    MSPULL pmos 0.3u 20u 1 start enb VDD
+"""
+
+# resistors and caps: w, l or size
+rref = ("3u", "21u")
+rrep = ("10u", "0.7u")
+rgate_half = ("0.5u", "29.05u")
+ccoupling = "44.7u"
+cshunt = "4.02u"
+ctail = "36u"
+
+layers = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+}
+metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# cut above each metal: name, size, space, enclosure
+cuts = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+index = {name: layout.layer(*spec) for name, spec in layers.items()}
+library = pya.Library.library_by_name("SG13_dev", "sg13g2")
+if library is None:
+    raise RuntimeError("library SG13_dev not found, KLAYOUT_PATH must name the kit's klayout folder")
+
+
+# drawing
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def array(cut, x0, y0, x1, y1, size, space, margin, margin_x=None):
+    count = []
+    for low, high, edge in ((x0, x1, margin if margin_x is None else margin_x), (y0, y1, margin)):
+        n = int((high - low - 2 * edge + space) / (size + space) + 1e-6)
+        if n < 1:
+            raise RuntimeError(f"no room for {cut} in ({x0:.3f}, {y0:.3f}; {x1:.3f}, {y1:.3f})")
+        count.append(n)
+    pitch = size + space
+    left = (x0 + x1 - count[0] * pitch + space) / 2
+    bottom = (y0 + y1 - count[1] * pitch + space) / 2
+    for i in range(count[0]):
+        for j in range(count[1]):
+            box(cut, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+
+def stack(x0, y0, x1, y1, low, high, margin_x=None):
+    """metal on every layer from low to high over one rectangle, with vias between"""
+    first, last = metals.index(low), metals.index(high)
+    for metal in metals[first:last + 1]:
+        box(metal, x0, y0, x1, y1)
+    for metal in metals[first:last]:
+        cut, size, space, margin = cuts[metal]
+        array(cut, x0, y0, x1, y1, size, space, margin, margin_x)
+
+
+def label(net, metal, x, y):
+    pin = layout.layer(layers[metal][0], 2)
+    top.shapes(pin).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(pin).insert(pya.DText(net, x, y))
+
+
+def shapes_of(cell, layer, transform=pya.DCplxTrans()):
+    found = []
+    iterator = cell.begin_shapes_rec(index[layer])
+    while not iterator.at_end():
+        if not iterator.shape().is_text():
+            found.append(iterator.shape().dbbox().transformed(transform * iterator.dtrans()))
+        iterator.next()
+    return found
+
+
+def extent(cell, layer, transform):
+    total = pya.DBox()
+    for b in shapes_of(cell, layer, transform):
+        total += b
+    return total
+
+
+def pcell(name, x, y, rotation=0, **params):
+    """one kit PCell at (x, y)
+    A variant without contacts or plates stops the script, because KLayout
+    goes on with a broken device."""
+    declaration = library.layout().pcell_declaration(name)
+    if declaration is None:
+        raise RuntimeError(f"PCell {name} not found in SG13_dev")
+    variant = layout.add_pcell_variant(library, declaration.id(), params)
+    cell = layout.cell(variant)
+    needed = ["Metal5", "TopMetal1"] if name == "cmim" else ["Cont", "Metal1"]
+    for layer in needed:
+        if not shapes_of(cell, layer):
+            raise RuntimeError(f"PCell {name} {params} has no {layer}")
+    transform = pya.DCplxTrans(1, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(variant, transform))
+    return cell, transform
+
+
+# devices and rows
+
+class Device:
+    def __init__(self, line, x, y):
+        name, kind, w, l, ng, self.drain, self.gate, self.source = line.split()
+        self.kind = kind
+        cell, transform = pcell(kind, x, y, w=w, l=l, ng=ng)
+        self.stripes = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "Metal1", transform)})
+        self.gates = sorted({(round(b.left, 3), round(b.right, 3)) for b in shapes_of(cell, "GatPoly", transform)})
+        if len(self.stripes) != int(ng) + 1 or len(self.gates) != int(ng):
+            raise RuntimeError(f"{name}: {len(self.stripes)} stripes and {len(self.gates)} gates for ng={ng}")
+        contacts = shapes_of(cell, "Cont", transform)
+        for left, right in self.stripes:
+            if not any(left - 0.01 < c.center().x < right + 0.01 for c in contacts):
+                raise RuntimeError(f"{name}: a source or drain without contacts")
+        active = extent(cell, "Activ", transform)
+        self.left, self.right, self.bottom, self.top = active.left, active.right, active.bottom, active.top
+
+    def net(self, stripe):
+        return self.source if stripe % 2 == 0 else self.drain
+
+    def strap(self):
+        """gate strap, tied to a stripe of its own net (diodes, dummies)"""
+        base = self.top + 0.35
+        left, right = self.gates[0][0], self.gates[-1][1]
+        if right - left < 0.3:
+            middle = (left + right) / 2
+            left, right = middle - 0.15, middle + 0.15
+        for gate_left, gate_right in self.gates:
+            box("GatPoly", gate_left, self.top, gate_right, base)
+        box("GatPoly", left, base, right, base + 0.44)
+        array("Cont", left, base + 0.07, right, base + 0.37, 0.16, 0.18, 0.07)
+        metal = [left, base + 0.02, right, base + 0.42]
+        tied = [s for i, s in enumerate(self.stripes) if self.net(i) == self.gate]
+        if tied:
+            metal[0], metal[2] = min(metal[0], tied[0][0]), max(metal[2], tied[0][1])
+            box("Metal1", tied[0][0], self.top, tied[0][1], base + 0.1)
+        box("Metal1", *metal)
+        return metal
+
+
+def plan(text, supply, wide):
+    """tracks below for sources and drains, the supply last, and above for gates"""
+    below, above = [], []
+    for line in text.strip().splitlines():
+        drain, gate, source = line.split()[5:]
+        for net in (drain, source):
+            if net != supply and net not in below:
+                below.append(net)
+        if gate not in (drain, source) and gate not in above:
+            above.append(gate)
+
+    def spec(net, width=0.4, layer="Metal2"):
+        given = wide.get(net, ())
+        return (net,) + given + (width, layer)[len(given):]
+
+    return [spec(net) for net in below] + [spec(supply, 1.0)], [spec(net) for net in above]
+
+
+def bank(tracks):
+    return 0.3 + sum(track[1] + 0.4 for track in tracks) - 0.4
+
+
+class Row:
+    """devices side by side, with their tracks and tap"""
+
+    def __init__(self, text, x, base, supply, wide=None, align=None, gap=0.7):
+        below, above = plan(text, supply, wide or {})
+        y = align.devices[0].bottom if align else base + bank(below)
+        self.devices = []
+        for line in text.strip().splitlines():
+            self.devices.append(Device(line, x, y))
+            x = self.devices[-1].right + gap
+        self.kind = self.devices[0].kind
+        self.left, self.right = self.devices[0].left, self.devices[-1].right
+        self.supply, self.tap_width = supply, below[-1][1]
+        self.tracks, self.layers, self.ends = {}, {}, {}
+
+        edge = y - 0.3
+        for net, width, layer in below:
+            self.tracks["below", net] = [None, edge - width, None, edge]
+            self.layers["below", net] = layer
+            edge -= width + 0.4
+        self.bottom = edge + 0.4
+
+        straps = {device: device.strap() for device in self.devices}
+        edge = max(m[3] for m in straps.values()) + 0.45
+        for net, width, layer in above:
+            self.tracks["above", net] = [None, edge, None, edge + width]
+            self.layers["above", net] = layer
+            edge += width + 0.4
+        self.top = edge - 0.4 if above else edge - 0.45
+
+        for device in self.devices:
+            for i, (left, right) in enumerate(device.stripes):
+                self.drop(device.net(i), (left + right) / 2, device.bottom)
+            if ("above", device.gate) in self.tracks:
+                metal = straps[device]
+                self.drop(device.gate, (metal[0] + metal[2]) / 2, metal[1], "above")
+
+    def track(self, net, side="below"):
+        return self.tracks[side, net]
+
+    def drop(self, net, x, y, side="below"):
+        """a metal1 line from (x, y) to a track of net
+        Lines are narrow and land at the track's near edge, because drain and
+        source lines side by side add to the capacitance of the devices."""
+        track = self.tracks[side, net]
+        self.ends.setdefault((side, net), []).append(x)
+        if (side, net) == ("below", self.supply) and self.left < x < self.right:
+            box("Metal1", x - 0.08, y, x + 0.08, track[1])
+            return
+        band = min(track[3] - track[1], 0.77)
+        landing = [track[3] - band, track[3]] if track[1] < y else [track[1], track[1] + band]
+        box("Metal1", x - 0.08, y, x + 0.08, landing[0] if track[1] < y else landing[1])
+        stack(x - 0.105, landing[0], x + 0.105, landing[1], "Metal1", self.layers[side, net], 0.01)
+
+    def finish(self, reach=None):
+        """tracks to their last connection or reach, and the tap"""
+        reach = reach or {}
+        for key, track in self.tracks.items():
+            xs = self.ends.get(key, []) + list(reach.get(key[1], ()))
+            if key == ("below", self.supply):
+                xs += [self.left, self.right]
+            track[0], track[2] = min(xs) - 0.3, max(xs) + 0.3
+            box(self.layers[key], *track)
+
+        t = self.tracks["below", self.supply]
+        tap = "ptap1" if self.kind == "nmos" else "ntap1"
+        cell, transform = pcell(tap, self.left, t[1], w=f"{self.right - self.left:.3f}u", l=f"{self.tap_width:.3f}u")
+        metal = extent(cell, "Metal1", transform)
+        array("Via1", metal.left, t[1], metal.right, t[3], 0.19, 0.29, 0.05)
+        if self.kind == "pmos":
+            box("NWell", self.left - 0.6, t[1] - 0.6, self.right + 0.6, max(d.top for d in self.devices) + 0.31)
+
+
+def rppd(x, y, size, rotation=0):
+    """kit rppd, returns the metal1 bars of its ends, the origin's first"""
+    cell, transform = pcell("rppd", x, y, rotation, w=size[0], l=size[1], b="0")
+    bars = sorted(shapes_of(cell, "Metal1", transform), key=lambda b: (b.center() - pya.DPoint(x, y)).abs())
+    return bars[0], bars[-1]
+
+
+def cmim(x, y, size):
+    """kit MIM, returns its bottom and top plates"""
+    cell, transform = pcell("cmim", x, y, w=size, l=size)
+    return extent(cell, "Metal5", transform), extent(cell, "TopMetal1", transform)
+
+
+# spine channel, one metal3 line a net
+spines, taps, ends = {}, {}, {}
+x = 0.0
+for net in ("VSS", "VDD", "EN", "enb", "enbuf", "start", "pgate", "ngate", "VBN1", "VBN2", "VBT"):
+    width = 2.0 if net in ("VSS", "VDD") else 0.6
+    spines[net], taps[net], ends[net] = [x, None, x + width, None], [], []
+    x += width + 0.6
+left = x + 1.5
+
+
+def to_spines(row, reach=None):
+    reach = dict(reach or {})
+    for side, net in row.tracks:
+        if net in spines:
+            reach[net] = reach.get(net, ()) + (spines[net][0] + 0.3,)
+    row.finish(reach)
+    for (side, net), track in row.tracks.items():
+        if net in spines:
+            taps[net].append((track[1], track[3]))
+
+
+gap = 1.2
+
+# enable logic and start-up
+logic_p = Row(logic_pmos, left, 0.0, "VDD")
+to_spines(logic_p)
+logic_n = Row(logic_nmos, left, logic_p.top + gap, "VSS")
+
+# beta multiplier pair, reference resistor between dummy stripes
+pair = Row(beta_pair, left, logic_n.top + gap, "VSS")
+x = pair.right + 2.0 + float(rref[1][:-1]) + 0.43
+y = pair.devices[0].bottom + 0.61
+stripes = [rppd(x, y + i * 4.0, rref, 90) for i in range(3)]
+for near, far in stripes[::2]:
+    box("Metal1", far.left, far.bottom, near.right, near.top)
+column = stripes[0][0].right + 0.5
+box("Metal1", stripes[0][0].left, stripes[0][0].bottom, column + 0.3, stripes[-1][0].top)
+pair.drop("VSS", column + 0.15, stripes[-1][0].top)
+degen = stripes[1][1]
+stack(degen.left, degen.bottom + 0.5, degen.right, degen.top - 0.5, "Metal1", "Metal2")
+box("Metal2", degen.left, pair.track("degen")[1], degen.right, degen.top - 0.5)
+pair.ends["below", "degen"].append(degen.right - 0.3)
+pair.top = max(pair.top, stripes[-1][0].top + 0.5)
+pair_right = column + 0.3
+to_spines(pair)
+
+# pmos mirrors of the reference and the replicas
+mirror = Row(mirrors, left, pair.top + gap + 0.6, "VDD")
+to_spines(mirror)
+
+# input pair and replica
+# X1 runs on metal3, where the source lines that cross it couple less.
+rf = {"X1": (2.0, "Metal3"), "SRCN": (2.0, "Metal2"), "SRCP": (2.0,)}
+m1n = Row(input_nmos, left + 11.5, mirror.top + gap, "VSS", rf)
+m1p = Row(input_pmos, m1n.right + 3.5, None, "SRCP", rf, align=m1n)
+
+# replica source resistor left of m1n
+near, far = rppd(left + 0.5, m1n.devices[0].bottom + 0.61, rrep)
+for x in (near.left + 1.0, near.center().x, near.right - 1.0):
+    m1n.drop("repsrc", x, near.top)
+box("Metal1", left - 0.2, far.bottom, far.right, far.top)
+m1n.drop("VSS", left - 0.07, far.top)
+
+# coupling caps over the pair, their top plates joined by the gate bus
+cap_y = max(m1n.top, m1p.top) + 1.5
+plate_n, top_n = cmim(m1n.right - 0.6 - float(ccoupling[:-1]), cap_y + 0.6, ccoupling)
+plate_p, top_p = cmim(m1p.left + 0.6, cap_y + 0.6, ccoupling)
+box("TopMetal1", top_n.right - 1.0, top_n.center().y - 5.0, top_p.left + 1.0, top_n.center().y + 5.0)
+label("GATE", "TopMetal1", (top_n.right + top_p.left) / 2, top_n.center().y)
+for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
+    t = row.track(net, "above")
+    row.ends["above", net] += [plate.left + 0.3, plate.right - 0.3]
+    box("Metal5", plate.left, t[1], plate.right, plate.bottom + 0.1)
+
+# gate resistors
+# Each is drawn as two series halves, so that both ends sit at the tracks.
+base = cap_y + 2.0
+halves = [rppd(x, base, rgate_half) for x in (plate_n.left - 4.0, plate_n.left - 2.5)]
+box("Metal1", halves[0][1].left, halves[0][1].bottom, halves[1][1].right, halves[1][1].top)
+m1n.drop("GN", halves[1][0].center().x, halves[1][0].top, "above")
+bar = halves[0][0]
+stack(bar.left, bar.bottom, bar.right, bar.top, "Metal1", "Metal2")
+box("Metal2", spines["VBN1"][0], bar.bottom, bar.right, bar.top)
+taps["VBN1"].append((bar.bottom, bar.top))
+
+right = max(plate_p.right, m1p.right)
+halves = [rppd(x, base, rgate_half) for x in (right + 2.0, right + 3.5)]
+box("Metal1", halves[0][1].left, halves[0][1].bottom, halves[1][1].right, halves[1][1].top)
+m1p.drop("GP", halves[0][0].center().x, halves[0][0].top, "above")
+m1p.drop("X1", halves[1][0].center().x, halves[1][0].top)
+
+m1p.finish()
+to_spines(m1n, {"X1": (m1p.left + 1.0,)})
+for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
+    t = row.track(net, "above")
+    stack(max(t[0], plate.left), t[1], min(t[2], plate.right), t[3], "Metal2", "Metal5")
+
+# ladder shunt cap over the channel
+pad_plate, pad_top = cmim(0.6, cap_y + 30.0, cshunt)
+label("PAD", "TopMetal1", pad_top.center().x, pad_top.center().y)
+vss = spines["VSS"]
+box("Metal5", vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom)
+stack(vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom - 0.2, "Metal3", "Metal5")
+ends["VSS"].append(pad_plate.bottom)
+
+# tail cap, top plate down through an island
+tail_plate, tail_top = cmim(max(logic_n.right, logic_p.right, pair_right) + 6.0, logic_p.bottom + 0.6, ctail)
+vbt = logic_n.track("VBT")
+middle = (vbt[1] + vbt[3]) / 2
+island = [tail_plate.left - 4.5, middle - 0.82, tail_plate.left - 2.86, middle + 0.82]
+stack(island[0], vbt[1], island[2], vbt[3], "Metal2", "Metal3")
+stack(*island, "Metal3", "TopMetal1")
+box("TopMetal1", island[0], island[1], tail_top.left + 1.0, island[3])
+t = logic_n.track("VSS")
+stack(tail_plate.left - 2.2, t[1], tail_plate.left, t[3], "Metal2", "Metal5")
+to_spines(logic_n, {"VBT": (island[2],), "VSS": (tail_plate.left,)})
+
+# spines
+for net, spine in spines.items():
+    if not taps[net]:
+        continue
+    reached = [y for t in taps[net] for y in t] + ends[net]
+    spine[1], spine[3] = min(reached), max(reached)
+    box("Metal3", *spine)
+    for bottom, top_edge in taps[net]:
+        array("Via2", spine[0], bottom, spine[2], top_edge, 0.19, 0.29, 0.05)
+
+# ports
+for net in ("VSS", "VDD", "EN", "VBN2", "VBT"):
+    spine = spines[net]
+    label(net, "Metal3", (spine[0] + spine[2]) / 2, spine[1] + 0.5)
+for row, net in ((m1n, "SRCN"), (m1p, "SRCP"), (m1p, "X1")):
+    t = row.track(net)
+    label(net, row.layers["below", net], t[2] - 0.5, (t[1] + t[3]) / 2)
+
+os.makedirs(os.path.dirname(output), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(output, options)
+print(f"wrote {output}")
