@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest venv signoff mismatch300 clean
+.PHONY: all main test pytest venv signoff mismatch300 crossings clean
 
-all: venv netlists
+all: venv netlists layout
 
 include mk/netlists.mk
 include mk/layout.mk
@@ -37,6 +37,20 @@ test: pytest signoff
 # 300 mismatch samples of the bias point, too long for ci
 mismatch300: all
 	$(SIGNOFF) sim signoff/biora.toml bias --corner tt --samples 300
+
+# each bench once at the crossings of the ranges, too long for ci; slow_cold
+# is a corner of the configuration too
+crossing_corners := slow_cold fast_hot_lowv slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot
+crossing_benches := sparam noise bias startup enable
+
+crossings: all
+	@mkdir -p build; rm -f build/crossings.log
+	@status=0; for corner in $(crossing_corners); do \
+		for bench in $(crossing_benches); do \
+			$(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+				>> build/crossings.log 2>&1 || status=1; \
+		done; \
+	done; cat build/crossings.log; exit $$status
 
 clean: clean-netlists
 	rm -rf build

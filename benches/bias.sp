@@ -1,5 +1,4 @@
-biora bias point, power and stack voltages
-.include build/netlists/core.top.spice
+biora bias point, power, stack voltages and supply rejection of the input-stage current
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora
@@ -43,5 +42,32 @@ if vds_tail_v < vds_min_v
   let vds_min_v = vds_tail_v
 end
 print power_mw input_current_ua vds_m1n_v vds_m2a_v vds_m2b_v vds_tail_v vds_min_v
+
+* input-stage current at both ends of the supply range, same process and temperature
+alterparam vdd=1.08
+reset
+save l.xdut.xls.l1#branch
+tran 10n 4u 0 20n
+let last = length(time) - 1
+if time[last] < 3.999u
+  echo "error: the transient at 1.08 v stopped early"
+  quit 1
+end
+let input = l.xdut.xls.l1#branch
+let input_low_ua = input[last]*1e6
+alterparam vdd=1.32
+reset
+save l.xdut.xls.l1#branch
+tran 10n 4u 0 20n
+let last = length(time) - 1
+if time[last] < 3.999u
+  echo "error: the transient at 1.32 v stopped early"
+  quit 1
+end
+let input = l.xdut.xls.l1#branch
+let input_high_ua = input[last]*1e6
+let input_low_ua = tran2.input_low_ua
+let supply_change_pct = abs(input_high_ua/input_low_ua - 1)*100
+print input_low_ua input_high_ua supply_change_pct
 .endc
 .end

@@ -1,14 +1,13 @@
 biora core input-stage current with its source coils
 .include build/netlists/core.spice
 .include spice/coil.spice
+.include spice/biora.spice
 
-xdut pad gate srcn srcp x1 vbn2 vbt en vdd 0 core
-
-* ladder at dc: the pad and gate reach vss through the shunt and gate coils
-xlp pad 0 coil l=3.6n
-xlg pad gate coil l=0.054n
-xls srcn 0 coil l=0.597n
-xlsp srcp vdd coil l=0.596n
+* pad and gate joined as in biora, the shunt coil takes both to vss at dc
+xdut pad pad srcn srcp x1 vbn2 vbt en vdd 0 core
+xlp pad 0 coil l={l_shunt}
+xls srcn 0 coil l={l_source_n}
+xlsp srcp vdd coil l={l_source_p}
 
 * supply ramps from 0 v, en follows it through 1 kohm
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -1,5 +1,4 @@
 biora bias settling after enable rises
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora
@@ -19,7 +18,7 @@ tran 5n 6u 0 10n
 
 let stop_time = 6u
 let reference_time = 1u
-let input_design = 6m
+let input_design = 5.9m
 let supply = -vdd#branch
 let input = l.xdut.xls.l1#branch
 let last = length(time) - 1

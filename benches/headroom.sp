@@ -1,5 +1,4 @@
-biora saturation voltages of the stacked devices, needs device probes
-.include build/netlists/core.top.spice
+biora saturation voltages of the stacked devices, run by headroom.py
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora
@@ -12,13 +11,15 @@ r2 port2 0 50
 cpad2 port2 0 50f
 
 .control
+set num_threads=1
 save vdd
 tran 10n 5u 0 20n
 
-* the units are vector instances (xm1n[1] and so on), and the first bracket
+* the units are vector instances (xm2a[1] and so on), and the first bracket
 * of a name ends the device in @device[parameter], so show reports vdss at
-* the last time point and sed takes the value from its report
-show n.xdut.xcore.xinput.xm1n[1].nsg13_lv_nmos : vdss > vdss_m1n.txt
+* the last time point and sed takes the value from its report. M1N_FINGER is
+* one finger of m1n in the extracted core, filled in by headroom.py.
+show n.xdut.xcore.M1N_FINGER.nsg13_lv_nmos : vdss > vdss_m1n.txt
 show n.xdut.xstage2.xm2a[1].nsg13_lv_nmos : vdss > vdss_m2a.txt
 show n.xdut.xstage2.xm2b[1].nsg13_lv_nmos : vdss > vdss_m2b.txt
 show n.xdut.xbuffer.xmt[1].nsg13_lv_nmos : vdss > vdss_tail.txt

@@ -1,5 +1,4 @@
 input stage alone, impedance into the series branch
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 * core with its source coils, x1 loaded by stage 2 and the buffer

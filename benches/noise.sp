@@ -1,5 +1,4 @@
 biora noise figure, noiseless 50 ohm source and load
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora

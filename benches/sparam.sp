@@ -1,5 +1,4 @@
 biora s-parameters, port 1 then port 2 driven
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora

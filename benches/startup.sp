@@ -1,5 +1,4 @@
 biora bias start-up after a 10 us supply ramp
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora
@@ -18,7 +17,7 @@ tran 5n 20u 0 10n
 
 let stop_time = 20u
 let reference_time = 10u
-let input_design = 6m
+let input_design = 5.9m
 let supply = -vdd#branch
 let input = l.xdut.xls.l1#branch
 let last = length(time) - 1

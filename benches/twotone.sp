@@ -1,5 +1,4 @@
 biora two-tone intermodulation, 6.80 and 6.90 GHz tones
-.include build/netlists/core.top.spice
 .include spice/biora.spice
 
 xdut port1 port2 en vdd 0 biora

@@ -10,8 +10,10 @@ T {gm for -4.5 db
 into 50 ohm} 820 340 0 0 0.2 0.2 {}
 T {unit of 19, vdsat under
 0.3 v at fast_hot} 755 640 0 0 0.2 0.2 {}
-T {5 pf, no dc
-into the load} 1000 410 0 0 0.2 0.2 {}
+T {12.7 ohm, sets s22
+with the follower} 1000 520 0 0 0.2 0.2 {}
+T {10 pf, short at 3.1 ghz
+beside rs} 1220 520 0 0 0.2 0.2 {}
 T {follower source
 to cout} 915 575 0 0 0.2 0.2 {}
 N 80 80 520 80 {lab=VDD}
@@ -27,8 +29,9 @@ N 720 80 720 330 {lab=VDD}
 N 720 390 720 480 {lab=source}
 N 720 480 720 570 {lab=source}
 N 720 480 900 480 {lab=source}
-N 900 480 930 480 {lab=source}
-N 990 480 1160 480 {lab=OUT}
+N 900 480 1010 480 {lab=source}
+N 1070 480 1150 480 {lab=series}
+N 1210 480 1360 480 {lab=OUT}
 N 900 480 900 510 {lab=source}
 N 900 570 900 720 {lab=VSS}
 N 80 600 680 600 {lab=VBT}
@@ -40,12 +43,13 @@ N 720 660 740 660 {lab=VSS}
 N 720 360 740 360 {lab=VSS}
 N 740 360 740 600 {lab=VSS}
 C {ipin.sym} 80 360 0 0 {name=p1 lab=IN}
-C {opin.sym} 1160 480 0 0 {name=p2 lab=OUT}
+C {opin.sym} 1360 480 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 80 600 0 0 {name=p3 lab=VBT}
 C {iopin.sym} 80 80 0 1 {name=p4 lab=VDD}
 C {iopin.sym} 80 720 0 1 {name=p5 lab=VSS}
 C {lab_wire.sym} 620 360 0 0 {name=p6 sig_type=std_logic lab=gate}
 C {lab_wire.sym} 820 480 0 0 {name=p7 sig_type=std_logic lab=source}
+C {lab_wire.sym} 1110 480 0 0 {name=p8 sig_type=std_logic lab=series}
 C {sg13g2_pr/cap_cmim.sym} 360 360 3 0 {name=CCG
 model=cap_cmim
 w=36.5e-6
@@ -79,10 +83,20 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 960 480 3 0 {name=COUT
+C {sg13g2_pr/rppd.sym} 1040 480 3 0 {name=RS
+w=15.7u
+l=0.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=12.7
+}
+C {sg13g2_pr/cap_cmim.sym} 1180 480 3 0 {name=COUT
 model=cap_cmim
-w=57.7e-6
-l=57.7e-6
+w=81.9e-6
+l=81.9e-6
 m=1
 spiceprefix=X
 }

@@ -5,12 +5,9 @@ V {}
 S {}
 E {}
 T {m1p returns to vdd through the source coil at srcp} 110 70 0 0 0.2 0.2 {}
-T {24 ff, with pad and coil
+T {23 ff, with pad and coil
 capacitance it sets the
 shunt resonance} 175 870 0 0 0.2 0.2 {}
-T {pad to ladder} 335 870 0 0 0.2 0.2 {}
-T {gate bus to both
-coupling caps} 455 505 0 0 0.2 0.2 {}
 T {3 pf, well above the
 gate capacitance} 640 110 0 0 0.2 0.2 {}
 T {3 pf, well above the
@@ -22,22 +19,12 @@ the coupling cap} 775 735 0 0 0.2 0.2 {}
 T {gm near the nmos, low
 vsg for m1n headroom} 1000 185 0 0 0.2 0.2 {}
 T {unit of 8, replica matching} 1000 590 0 0 0.2 0.2 {}
-T {drain bus to stage 2} 1175 505 0 0 0.2 0.2 {}
 N 80 960 160 960 {lab=VSS}
-N 160 960 320 960 {lab=VSS}
-N 320 960 440 960 {lab=VSS}
-N 440 960 940 960 {lab=VSS}
-N 940 960 1160 960 {lab=VSS}
+N 160 960 940 960 {lab=VSS}
 N 80 760 160 760 {lab=PAD}
-N 160 760 320 760 {lab=PAD}
 N 160 760 160 790 {lab=PAD}
 N 160 850 160 960 {lab=VSS}
-N 320 760 320 790 {lab=PAD}
-N 320 850 320 960 {lab=VSS}
-N 80 400 440 400 {lab=GATE}
-N 440 400 520 400 {lab=GATE}
-N 440 400 440 430 {lab=GATE}
-N 440 490 440 960 {lab=VSS}
+N 80 400 520 400 {lab=GATE}
 N 520 200 520 400 {lab=GATE}
 N 520 400 520 600 {lab=GATE}
 N 520 200 570 200 {lab=GATE}
@@ -53,10 +40,7 @@ N 760 600 760 660 {lab=GN}
 N 760 720 760 840 {lab=VBN1}
 N 920 230 920 400 {lab=X1}
 N 920 400 920 570 {lab=X1}
-N 920 400 1160 400 {lab=X1}
-N 1160 400 1360 400 {lab=X1}
-N 1160 400 1160 430 {lab=X1}
-N 1160 490 1160 960 {lab=VSS}
+N 920 400 1360 400 {lab=X1}
 N 920 80 920 130 {lab=SRCP}
 N 920 130 920 170 {lab=SRCP}
 N 920 130 940 130 {lab=SRCP}
@@ -127,23 +111,8 @@ value=30k
 }
 C {sg13g2_pr/cap_cmim.sym} 160 820 0 0 {name=CP
 model=cap_cmim
-w=4.02e-6
-l=4.02e-6
+w=3.9e-6
+l=3.9e-6
 m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 320 820 0 0 {name=CW1
-model=cparasitic
-C=15f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 440 460 0 0 {name=CW2
-model=cparasitic
-C=15f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1160 460 0 0 {name=CW3
-model=cparasitic
-C=20f
 spiceprefix=X
 }

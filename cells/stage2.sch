@@ -6,7 +6,7 @@ S {}
 E {}
 T {4 pf dc block, short
 across the band} 340 770 0 0 0.2 0.2 {}
-T {sets the first stage gain} 340 875 0 0 0.2 0.2 {}
+T {sets the first stage gain} 360 875 0 0 0.2 0.2 {}
 T {lifts the load
 toward 10.6 ghz} 340 970 0 0 0.2 0.2 {}
 T {2 pf coupling} 440 735 0 0 0.2 0.2 {}
@@ -110,15 +110,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 240 880 0 0 {name=RL
 w=2u
-l=1.11u
+l=2.25u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=179
+value=327
 }
-C {coil.sym} 240 980 0 0 {name=XLX l=2.92n}
+C {coil.sym} 240 980 0 0 {name=XLX l=5.07n}
 C {sg13g2_pr/cap_cmim.sym} 560 720 3 0 {name=CCA
 model=cap_cmim
 w=36.5e-6
@@ -144,7 +144,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {coil.sym} 1200 560 2 1 {name=XLCH l=6.07n}
+C {coil.sym} 1200 560 2 1 {name=XLCH l=6.91n}
 C {sg13g2_pr/cap_cmim.sym} 1480 560 0 0 {name=CB
 model=cap_cmim
 w=57.7e-6
@@ -152,11 +152,11 @@ l=57.7e-6
 m=1
 spiceprefix=X
 }
-C {coil.sym} 760 590 2 1 {name=XLINT l=1.57n}
+C {coil.sym} 760 590 2 1 {name=XLINT l=2.7n}
 C {sg13g2_pr/cap_cmim.sym} 840 420 3 0 {name=CINT
 model=cap_cmim
-w=24.5e-6
-l=24.5e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X
 }
@@ -179,16 +179,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1200 260 2 1 {name=RPK
-w=10u
-l=0.712u
+w=11.5u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=25.5
+value=17.4
 }
-C {coil.sym} 1200 160 2 1 {name=XLPK l=1.33n}
+C {coil.sym} 1200 160 2 1 {name=XLPK l=1.4n}
 C {sg13g2_pr/cap_cpara.sym} 1360 700 0 0 {name=CW1
 model=cparasitic
 C=15f

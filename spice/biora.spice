@@ -1,19 +1,18 @@
 * biora top level
 
 * input ladder and source coils, shared with the input-stage benches
-.param l_shunt = 3.6n
-.param l_gate = 0.054n
-.param l_source_n = 0.597n
-.param l_source_p = 0.596n
+.param l_shunt = 2.76n
+.param l_source_n = 0.8n
+.param l_source_p = 0.56n
 
+* gate joins the pad directly: the ladder needs no series gate coil
 .subckt biora RFIN RFOUT EN VDD VSS
-Xcore RFIN GATE SRCN SRCP X1 VBN2 VBT EN VDD VSS core
+Xcore RFIN RFIN SRCN SRCP X1 VBN2 VBT EN VDD VSS core
 Xstage2 X1 X2 VBN2 VDD VSS stage2
 Xbuffer X2 RFOUT VBT VDD VSS buffer
 
 * input coils
 XLP RFIN VSS coil l={l_shunt}
-XLG RFIN GATE coil l={l_gate}
 XLS SRCN VSS coil l={l_source_n}
 XLSP SRCP VDD coil l={l_source_p}
 
