@@ -17,11 +17,12 @@ input_nmos = """
     M1N2 nmos 16u 0.13u 8 X1 GN SRCN
     M1N3 nmos 16u 0.13u 8 X1 GN SRCN
     M1N4 nmos 16u 0.13u 8 X1 GN SRCN
-    MR1A nmos 4u 0.13u 2 VBN1 VBN1 repsrc
-    MR1B nmos 4u 0.13u 2 VBN1 VBN1 repsrc
-    MR1C nmos 4u 0.13u 2 VBN1 VBN1 repsrc
-    MR1D nmos 4u 0.13u 2 VBN1 VBN1 repsrc
-    MR1E nmos 4u 0.13u 2 VBN1 VBN1 repsrc
+    MR1[1] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
+    MR1[2] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
+    MR1[3] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
+    MRC nmos 6u 0.13u 3 cdrain VBN1 csrc
+    MR1[4] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
+    MR1[5] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     M1N5 nmos 16u 0.13u 8 X1 GN SRCN
     M1N6 nmos 16u 0.13u 8 X1 GN SRCN
     M1N7 nmos 16u 0.13u 8 X1 GN SRCN
@@ -36,27 +37,105 @@ input_pmos = """
     M1P4 pmos 50u 0.13u 25 X1 GP SRCP
 """
 
-mirrors = """
+replica_pmos = """
+    MPC pmos 9.6u 0.13u 6 cdrain cdrain VDD
+    MPC2 pmos 3.7u 0.13u 2 ctat cdrain VDD
+"""
+
+# pgate mirrors in three rows, top first
+# MP1 and MP2 sit one above the other near the middle, and MP3's units fill
+# both sides of every row.
+mirror_top = """
     dummy pmos 7u 1.75u 1 VDD VDD VDD
-    MP3A pmos 70u 1.75u 10 VBN1 pgate VDD
-    MP4 pmos 61.2u 1.75u 9 VBN2 pgate VDD
-    MP3B pmos 70u 1.75u 10 VBN1 pgate VDD
-    MP1 pmos 14u 1.75u 2 ngate pgate VDD
-    MP2 pmos 14u 1.75u 2 pgate pgate VDD
-    MP3C pmos 70u 1.75u 10 VBN1 pgate VDD
-    MP5 pmos 16u 1.75u 2 VBT pgate VDD
-    MP3D pmos 70u 1.75u 10 VBN1 pgate VDD
+    MP3[24] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[25] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[5] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[26] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[27] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[28] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP1 pmos 28u 1.75u 4 ngate pgate VDD
+    MP6 pmos 63u 1.75u 9 ctat pgate VDD
+    MP3[29] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[30] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[31] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[6] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[32] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[33] pmos 28u 1.75u 4 VBN1 pgate VDD
     dummy pmos 7u 1.75u 1 VDD VDD VDD
+"""
+
+mirror_middle = """
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+    MP3[13] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[14] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[15] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[3] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[16] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[17] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP2 pmos 28u 1.75u 4 pgate pgate VDD
+    MP5 pmos 49u 1.75u 7 VBT pgate VDD
+    MP3[18] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[19] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[20] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[4] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[21] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[22] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[23] pmos 28u 1.75u 4 VBN1 pgate VDD
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+"""
+
+mirror_bottom = """
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+    MP3[1] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[2] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[3] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[1] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[4] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[5] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[6] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP7 pmos 28u 1.75u 4 vcas pgate VDD
+    MP3[7] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[8] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[9] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP4[2] pmos 28u 1.75u 4 VBN2 pgate VDD
+    MP3[10] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[11] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[12] pmos 28u 1.75u 4 VBN1 pgate VDD
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+"""
+
+sinks = """
+    dummy nmos 6.5u 1u 1 VSS VSS VSS
+    MS1[1] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[2] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[3] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[4] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[5] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[6] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[7] nmos 26u 1u 4 VBN1 ctat VSS
+    MS2 nmos 65u 1u 10 VBN2 ctat VSS
+    MD nmos 26u 1u 4 ctat ctat VSS
+    MS3 nmos 19.5u 1u 3 VBT ctat VSS
+    MS1[8] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[9] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[10] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[11] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[12] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[13] nmos 26u 1u 4 VBN1 ctat VSS
+    MS1[14] nmos 26u 1u 4 VBN1 ctat VSS
+    dummy nmos 6.5u 1u 1 VSS VSS VSS
 """
 
 beta_pair = """
     dummy nmos 9u 3u 1 VSS VSS VSS
-    MN2A nmos 27u 3u 3 pgate ngate degen
-    MN2B nmos 27u 3u 3 pgate ngate degen
+    MN2[1] nmos 27u 3u 3 ncas ngate degen
+    MN2[2] nmos 27u 3u 3 ncas ngate degen
     MN1 nmos 27u 3u 3 ngate ngate VSS
-    MN2C nmos 27u 3u 3 pgate ngate degen
-    MN2D nmos 27u 3u 3 pgate ngate degen
+    MN2[3] nmos 27u 3u 3 ncas ngate degen
+    MN2[4] nmos 27u 3u 3 ncas ngate degen
     dummy nmos 9u 3u 1 VSS VSS VSS
+    MC2 nmos 20u 0.5u 4 pgate vcas ncas
+    MCB nmos 4u 2u 1 vcas vcas VSS
 """
 
 logic_nmos = """
@@ -66,13 +145,12 @@ logic_nmos = """
     MSTART nmos 1u 1u 1 pgate start VSS
     MSENSE nmos 3u 3u 1 start ngate VSS
     MOFFN nmos 1u 0.13u 1 ngate enb VSS
+    MOFFC nmos 1u 0.13u 1 ctat enb VSS
     MOFF1 nmos 1u 0.13u 1 VBN1 enb VSS
     MOFF2 nmos 1u 0.13u 1 VBN2 enb VSS
     MOFFT nmos 1u 0.13u 1 VBT enb VSS
-    MR2A nmos 2u 0.13u 1 VBN2 VBN2 VSS
-    MR2B nmos 2u 0.13u 1 VBN2 VBN2 VSS
-    MR2C nmos 2u 0.13u 1 VBN2 VBN2 VSS
-    MR2D nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR2[1] nmos 2u 0.13u 1 VBN2 VBN2 VSS
+    MR2[2] nmos 2u 0.13u 1 VBN2 VBN2 VSS
     MR3 nmos 2.5u 0.26u 1 VBT VBT VSS
 """
 
@@ -85,10 +163,12 @@ logic_pmos = """
 
 # resistors and caps: w, l or size
 rref = ("3u", "21u")
-rrep = ("10u", "0.7u")
+rrep = ("5u", "0.7u")
+rrep_compensation = ("3u", "0.7u")
+rctat = ("1u", "8u")
 rgate_half = ("0.5u", "29.05u")
 ccoupling = "44.7u"
-cshunt = "4.02u"
+cshunt = "3.9u"
 ctail = "36u"
 
 layers = {
@@ -287,8 +367,10 @@ class Row:
             for i, (left, right) in enumerate(device.stripes):
                 self.drop(device.net(i), (left + right) / 2, device.bottom)
             if ("above", device.gate) in self.tracks:
+                # rounded, because a diode's strap reaches over its drain and its middle
+                # can fall off the 5 nm grid
                 metal = straps[device]
-                self.drop(device.gate, (metal[0] + metal[2]) / 2, metal[1], "above")
+                self.drop(device.gate, round((metal[0] + metal[2]) / 2, 2), metal[1], "above")
 
     def track(self, net, side="below"):
         return self.tracks[side, net]
@@ -339,10 +421,17 @@ def cmim(x, y, size):
     return extent(cell, "Metal5", transform), extent(cell, "TopMetal1", transform)
 
 
+def jog(x, low, high):
+    """metal3 line at x between two metal2 tracks"""
+    for track in (low, high):
+        stack(x - 0.3, track[1], x + 0.3, track[3], "Metal2", "Metal3")
+    box("Metal3", x - 0.3, low[1], x + 0.3, high[3])
+
+
 # spine channel, one metal3 line a net
 spines, taps, ends = {}, {}, {}
 x = 0.0
-for net in ("VSS", "VDD", "EN", "enb", "enbuf", "start", "pgate", "ngate", "VBN1", "VBN2", "VBT"):
+for net in ("VSS", "VDD", "EN", "enb", "enbuf", "start", "pgate", "ngate", "vcas", "ctat", "VBN1", "VBN2", "VBT"):
     width = 2.0 if net in ("VSS", "VDD") else 0.6
     spines[net], taps[net], ends[net] = [x, None, x + width, None], [], []
     x += width + 0.6
@@ -367,7 +456,7 @@ logic_p = Row(logic_pmos, left, 0.0, "VDD")
 to_spines(logic_p)
 logic_n = Row(logic_nmos, left, logic_p.top + gap, "VSS")
 
-# beta multiplier pair, reference resistor between dummy stripes
+# beta multiplier pair and its cascode, reference resistor between dummy stripes
 pair = Row(beta_pair, left, logic_n.top + gap, "VSS")
 x = pair.right + 2.0 + float(rref[1][:-1]) + 0.43
 y = pair.devices[0].bottom + 0.61
@@ -385,21 +474,46 @@ pair.top = max(pair.top, stripes[-1][0].top + 0.5)
 pair_right = column + 0.3
 to_spines(pair)
 
-# pmos mirrors of the reference and the replicas
-mirror = Row(mirrors, left, pair.top + gap + 0.6, "VDD")
-to_spines(mirror)
+# tail cap, top plate down through an island
+tail_plate, tail_top = cmim(max(logic_n.right, logic_p.right, pair_right) + 6.0, logic_p.bottom + 0.6, ctail)
+vbt = logic_n.track("VBT")
+middle = (vbt[1] + vbt[3]) / 2
+island = [tail_plate.left - 4.5, middle - 0.82, tail_plate.left - 2.86, middle + 0.82]
+stack(island[0], vbt[1], island[2], vbt[3], "Metal2", "Metal3")
+stack(*island, "Metal3", "TopMetal1")
+box("TopMetal1", island[0], island[1], tail_top.left + 1.0, island[3])
+t = logic_n.track("VSS")
+stack(tail_plate.left - 2.2, t[1], tail_plate.left, t[3], "Metal2", "Metal5")
+to_spines(logic_n, {"VBT": (island[2],), "VSS": (tail_plate.left,)})
 
-# input pair and replica
+# ctat diode among its sinks, RC beyond the row's end
+sink = Row(sinks, left, max(pair.top, tail_plate.top) + gap, "VSS")
+near, far = rppd(sink.right + 1.5 + float(rctat[1][:-1]) + 0.43, sink.devices[0].bottom + 0.2, rctat, 90)
+sink.drop("VSS", near.center().x, near.center().y)
+sink.drop("ctat", far.center().x, far.center().y)
+to_spines(sink)
+
+# pmos mirrors from pgate, MP3's units spread through three rows
+bottom_row = Row(mirror_bottom, left, sink.top + gap + 0.6, "VDD")
+to_spines(bottom_row)
+middle_row = Row(mirror_middle, left, bottom_row.top + gap + 0.6, "VDD")
+to_spines(middle_row)
+top_row = Row(mirror_top, left, middle_row.top + gap + 0.6, "VDD")
+
+# input pair and replicas
 # X1 runs on metal3, where the source lines that cross it couple less.
 rf = {"X1": (2.0, "Metal3"), "SRCN": (2.0, "Metal2"), "SRCP": (2.0,)}
-m1n = Row(input_nmos, left + 11.5, mirror.top + gap, "VSS", rf)
+m1n = Row(input_nmos, left + 11.5, top_row.top + gap, "VSS", rf)
 m1p = Row(input_pmos, m1n.right + 3.5, None, "SRCP", rf, align=m1n)
 
-# replica source resistor left of m1n
-near, far = rppd(left + 0.5, m1n.devices[0].bottom + 0.61, rrep)
+# replica source resistors left of m1n
+y = m1n.devices[0].bottom + 0.61
+near, far = rppd(left + 0.5, y, rrep)
 for x in (near.left + 1.0, near.center().x, near.right - 1.0):
     m1n.drop("repsrc", x, near.top)
-box("Metal1", left - 0.2, far.bottom, far.right, far.top)
+near_compensation, far_compensation = rppd(left + 6.5, y, rrep_compensation)
+m1n.drop("csrc", near_compensation.center().x, near_compensation.top)
+box("Metal1", left - 0.2, far.bottom, far_compensation.right, far.top)
 m1n.drop("VSS", left - 0.07, far.top)
 
 # coupling caps over the pair, their top plates joined by the gate bus
@@ -430,8 +544,17 @@ box("Metal1", halves[0][1].left, halves[0][1].bottom, halves[1][1].right, halves
 m1p.drop("GP", halves[0][0].center().x, halves[0][0].top, "above")
 m1p.drop("X1", halves[1][0].center().x, halves[1][0].top)
 
+# m1p replica in a well of its own, joined to the rows below by metal3 jogs
+replica = Row(replica_pmos, right + 6.0, None, "VDD", align=m1n)
+jogs = {"cdrain": replica.left - 1.2, "ctat": replica.right + 1.2, "VDD": replica.right + 2.4}
+replica.finish({net: (x,) for net, x in jogs.items()})
+jog(jogs["cdrain"], m1n.track("cdrain"), replica.track("cdrain"))
+jog(jogs["ctat"], top_row.track("ctat"), replica.track("ctat"))
+jog(jogs["VDD"], top_row.track("VDD"), replica.track("VDD"))
+
 m1p.finish()
-to_spines(m1n, {"X1": (m1p.left + 1.0,)})
+to_spines(m1n, {"X1": (m1p.left + 1.0,), "cdrain": (jogs["cdrain"],)})
+to_spines(top_row, {"ctat": (jogs["ctat"],), "VDD": (jogs["VDD"],)})
 for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
     t = row.track(net, "above")
     stack(max(t[0], plate.left), t[1], min(t[2], plate.right), t[3], "Metal2", "Metal5")
@@ -443,18 +566,6 @@ vss = spines["VSS"]
 box("Metal5", vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom)
 stack(vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom - 0.2, "Metal3", "Metal5")
 ends["VSS"].append(pad_plate.bottom)
-
-# tail cap, top plate down through an island
-tail_plate, tail_top = cmim(max(logic_n.right, logic_p.right, pair_right) + 6.0, logic_p.bottom + 0.6, ctail)
-vbt = logic_n.track("VBT")
-middle = (vbt[1] + vbt[3]) / 2
-island = [tail_plate.left - 4.5, middle - 0.82, tail_plate.left - 2.86, middle + 0.82]
-stack(island[0], vbt[1], island[2], vbt[3], "Metal2", "Metal3")
-stack(*island, "Metal3", "TopMetal1")
-box("TopMetal1", island[0], island[1], tail_top.left + 1.0, island[3])
-t = logic_n.track("VSS")
-stack(tail_plate.left - 2.2, t[1], tail_plate.left, t[3], "Metal2", "Metal5")
-to_spines(logic_n, {"VBT": (island[2],), "VSS": (tail_plate.left,)})
 
 # spines
 for net, spine in spines.items():

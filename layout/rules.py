@@ -144,15 +144,40 @@ def wide_spacing_violations(layout, cell):
     return total
 
 
+def check_ports(cell, netlist):
+    """Fail unless every port of the cell's .subckt in ``netlist`` is a text in the top cell."""
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"{path}: cannot be read ({error})") from None
+    ports = None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell.name:
+            ports = [field for field in fields[2:] if "=" not in field]
+    if ports is None:
+        raise RuleError(f"{path}: no .subckt {cell.name}")
+    layout = cell.layout()
+    labels = {shape.text_string for index in layout.layer_indexes()
+              for shape in cell.shapes(index).each() if shape.is_text()}
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise RuleError(f"cell {cell.name} has no label for port {', '.join(missing)} of {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Print the substrate-tie distance and the wide-metal spacing violations of a GDS.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="top cell (default: the single top cell)")
+    parser.add_argument("--netlist", help="netlist of the cell, whose ports must be labelled in the GDS")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            check_ports(cell, args.netlist)
         distance = tie_distance(layout, cell)
         violations = wide_spacing_violations(layout, cell)
     except RuleError as error:

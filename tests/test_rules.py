@@ -283,3 +283,28 @@ def test_layers_match_kit():
                        ("Mn_e_w", 0.39), ("Mn_e_cr", 1.0), ("Mn_f", 0.6), ("Mn_f_w", 10.0),
                        ("Mn_f_cr", 10.0), ("TM2_bR", 5.0), ("TM2_bR_w", 5.0), ("TM2_bR_cr", 50.0)]:
         assert re.search(rf'"{key}":\s*{value}\b', rules_json), key
+
+
+# port labels against the cell's netlist
+
+def labelled(path, names):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    for index, name in enumerate(names):
+        cell.shapes(layout.layer(*METALS["Metal1"])).insert(db.DText(name, db.DTrans(index, 0)))
+    layout.write(str(path))
+    return path
+
+
+def test_ports_labelled_as_in_the_netlist(tmp_path):
+    gds = labelled(draw(tmp_path / "ports.gds", FEOL), ["A", "VSS"])
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* core\n.subckt core A VSS\nX1 A VSS VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert figures_of(run(gds, "--netlist", str(netlist))) == (5.0, 0)
+
+    netlist.write_text(".subckt core A B VSS\n.ends\n")
+    assert_fails(run(gds, "--netlist", str(netlist)), "no label for port B")
+    netlist.write_text(".subckt other A VSS\n.ends\n")
+    assert_fails(run(gds, "--netlist", str(netlist)), "no .subckt core")
+    assert_fails(run(gds, "--netlist", str(tmp_path / "missing.spice")), "cannot be read")
