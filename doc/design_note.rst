@@ -4,20 +4,24 @@ Design note
 biora is a current-reused low-noise amplifier for 3.1 to 10.6 GHz in IHP
 SG13G2, built from sg13_lv MOS, cap_cmim and rppd. A fourth-order LC ladder
 matches the input, a stacked NMOS and PMOS pair shares one current, a second
-current-reused stage lifts the upper band, and an NMOS source follower drives
-the 50 ohm load. A constant-gm beta multiplier with start-up sets every
-current through diode replicas, with no amplifier in the bias path.
+current-reused stage lifts the upper band, and an NMOS source follower with a
+series rppd drives the 50 ohm load. A beta-multiplier reference whose PTAT
+current is shaped by a CTAT branch sets every current through diode replicas,
+with no amplifier in the bias path.
 
-Every figure below is from the schematic, simulated by ``signoff sim
-signoff/biora.toml BENCH --corner CORNER`` on the sources of this revision,
-with ``--schematic`` where a device probe is read.
+Unless a figure names another run, it comes from ``signoff run
+signoff/biora.toml`` on the sources of this revision (run A, SIGNOFF OPEN,
+10 min 7 s wall on 8 cores). In that run the core (input stage and bias) is
+its layout's extracted netlist (capacitance only), while stage 2, the buffer
+and the coils are schematic. Figures marked schematic come from ``signoff sim
+signoff/biora.toml BENCH --corner CORNER --schematic``, which simulates the
+core's schematic instead.
 
 Operating point
 ---------------
 
-At tt (1.2 V, 27 C) the amplifier draws 15.2 mA, which is 18.3 mW (bias
-bench). The probe figures come from an operating-point transient of the whole
-amplifier.
+At tt (1.2 V, 27 C) the amplifier draws 13.85 mA, which is 16.6 mW (sparam
+and bias benches).
 
 .. list-table::
    :header-rows: 1
@@ -26,68 +30,264 @@ amplifier.
      - current at tt
      - main devices
    * - input_stage
-     - 6.3 mA
-     - M1n eight units of 16/0.13 um, M1p four units of 50/0.13 um, gm of
-       46 mS and 39 mS
+     - 5.88 mA
+     - M1n eight units of 16/0.13 um, M1p four units of 50/0.13 um
    * - stage2
-     - 3.0 mA
-     - M2a four units of 30/0.13 um (29 mS), M2b four units of 24/0.13 um
+     - 2.78 mA
+     - M2a four units of 30/0.13 um, M2b four units of 24/0.13 um
    * - buffer
-     - 4.5 mA
-     - follower four units of 34/0.13 um (38 mS), tail nineteen units of
-       10/0.26 um
+     - 2.58 mA
+     - follower four units of 34/0.13 um, tail nineteen units of
+       10/0.26 um, 12.7 ohm rppd before a 10 pF Cout
    * - bias
-     - 1.4 mA
-     - beta multiplier K = 4, replicas of M1n, M2a and the tail
+     - 2.61 mA
+     - beta multiplier K = 4 with a cascode, CTAT branch, compensation
+       replica, three replicas with their sinks
 
-The stack voltages at each corner (bias bench) and the largest saturation
-voltage that the headroom bench reads with ``--schematic``:
+The block currents other than the supply's come from a copy of the bench
+with a current probe in each branch (stage 2 through Lch, the buffer through
+the follower's drain), run outside the project, and the bias current is the
+remainder. The bias takes more than the 1.2 mA that the budget allowed,
+because each replica receives a PTAT source less a CTAT sink, so its PMOS
+source carries about three times the replica's own current.
+
+The input-stage current over the corners (bias bench):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - Vds M1n
-     - Vds M2a
-     - Vds M2b
-     - Vds tail
-     - largest Vdsat
+     - input-stage current
+     - change from 1.08 to 1.32 V
+     - supply power
+     - least stack Vds
    * - tt
-     - 0.450
-     - 0.404
-     - 0.599
-     - 0.503
-     - 0.244 (M1n)
+     - 5.88 mA
+     - 0.09%
+     - 16.6 mW
+     - 0.409 V
    * - slow_cold
-     - 0.335
-     - 0.318
-     - 0.648
-     - 0.372
-     - 0.192 (M1n)
+     - 5.78 mA
+     - 0.42%
+     - 13.0 mW
+     - 0.250 V
    * - slow_hot
-     - 0.302
-     - 0.288
-     - 0.610
-     - 0.374
-     - 0.250 (M1n)
+     - 5.93 mA
+     - 2.95%
+     - 15.4 mW
+     - 0.269 V
    * - fast_cold
-     - 0.618
-     - 0.530
-     - 0.591
-     - 0.634
-     - 0.229 (M1n)
+     - 5.65 mA
+     - 1.92%
+     - 17.4 mW
+     - 0.544 V
    * - fast_hot
-     - 0.560
-     - 0.465
-     - 0.544
-     - 0.630
-     - 0.299 (M1n)
+     - 6.38 mA
+     - 0.43%
+     - 22.1 mW
+     - 0.553 V
 
-The project's stack_vdsat row holds the largest saturation voltage at 0.30 V
-or less at every corner, and its stack_headroom row asks for a least Vds of
-0.40 V, which is that bound plus 0.1 V. stack_headroom is unmet at both slow
-corners. The design
-failures list the attempts.
+The first cut moved the same current from 3.58 to 10.0 mA over the corners.
+
+Bias reference
+--------------
+
+The beta multiplier (MN1 against four MN2 units, RREF) gives a current that
+rises with temperature, about 1.6 times from -40 to 85 C, and that scales as
+1/R squared with the rppd corner. Three measures turn it into a current that
+holds M1n's gm.
+
+* **Cascode.** The kit's NMOS at L = 3 um still changes its current by 6 to
+  8% for 0.22 V of Vds, and MN2's drain follows the supply. MC2 cascodes the
+  MN2 side, biased from the diode MCB that MP7 feeds, which took the
+  reference's change from 1.08 to 1.32 V from 10.5% to 2 to 3.5%.
+* **Temperature shaping.** MP6 feeds the node ctat, where the wide diode MD
+  (weak inversion) sits with the 2.1 kohm rppd RC across it. MD carries the
+  PTAT current less the CTAT current Vgs/RC. At each replica node a PMOS
+  source from the reference (MP3, MP4, MP5) is set against an NMOS sink that
+  mirrors MD (MS1, MS2, MS3), so the replica receives a PTAT part plus the
+  CTAT part, and the two are balanced for a flat current.
+* **Drain-voltage compensation.** M1n's drain sits at VDD less Vsg of M1p, and
+  at L = 0.13 um its current rises by about 12% for 0.22 V of Vds at a fixed
+  gate voltage, which a diode-connected replica cannot see. MRC is three M1n
+  fingers at VBN1 whose drain sits on MPC, an M1p replica at the same
+  density, so its current follows M1n's. MPC2 adds a copy of it to the ctat
+  node, where the sinks turn a rise with the supply into a fall of the replica
+  current. The input-stage current then moves by 3% or less from 1.08 to
+  1.32 V at every corner.
+
+The sizes of the shaping and of the passives were searched over the five
+corners at once, with S21's floor, ceiling and ripple, S11, S22, the noise
+figure, K, mu, power at every corner, the supply change and the block
+currents at tt in the cost. The mirrors were then written as whole units
+(28/1.75 um PMOS of four fingers, 6.5/1 um NMOS fingers) and the shaping
+searched again at those units.
+
+Retuned passives
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - first cut
+     - now
+   * - Lp (shunt coil at the pad)
+     - 3.6 nH
+     - 2.76 nH
+   * - Lg (series gate coil)
+     - 0.054 nH
+     - none, GATE joins PAD
+   * - Ls, Lsp
+     - 0.597, 0.596 nH
+     - 0.80, 0.56 nH
+   * - Cp (shunt MIM at the pad)
+     - 24 fF
+     - 23 fF
+   * - X1 load rppd, Lx
+     - 177 ohm, 2.92 nH
+     - 326 ohm, 5.07 nH
+   * - Lint, Cint
+     - 1.57 nH, 0.90 pF
+     - 2.70 nH, 0.15 pF
+   * - Lch
+     - 6.07 nH
+     - 6.91 nH
+   * - Rpk, Lpk
+     - 25 ohm, 1.33 nH
+     - 17 ohm, 1.40 nH
+   * - series rppd, Cout
+     - none, 5 pF
+     - 12.7 ohm, 10 pF
+
+Schematics as sources
+---------------------
+
+The leaf cells are hand-drawn xschem schematics, netlisted by xschem in the
+Makefile. Before any resizing, the netlists made from the new schematics gave
+the first cut's figures to the printed digit: ``signoff sim
+signoff/biora.toml sparam --corner tt`` gave S21 18.562 dB, S11 -11.177 dB,
+S22 -7.324 dB, K 11.871 and mu 1.3822, and the bias bench at tt gave
+18.269 mW and 6281.1 uA, as the SPICE sources had. A device-by-device
+comparison of the old and new netlists, by a throw-away script outside the
+project, found the same devices, nodes and parameters.
+
+Gain, match and noise over the corners
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 min / max
+     - ripple
+     - S11
+     - S22
+     - NF max
+     - mu
+   * - tt
+     - 14.38 / 16.36 dB
+     - 1.98 dB
+     - -11.68 dB
+     - -13.23 dB
+     - 3.77 dB
+     - 1.775
+   * - slow_cold
+     - 14.72 / 16.41 dB
+     - 1.69 dB
+     - -10.81 dB
+     - -12.17 dB
+     - 3.16 dB
+     - 1.781
+   * - slow_hot
+     - 12.74 / 14.92 dB
+     - 2.18 dB
+     - -11.94 dB
+     - -12.49 dB
+     - 4.70 dB
+     - 1.777
+   * - fast_cold
+     - 14.94 / 17.07 dB
+     - 2.13 dB
+     - -11.84 dB
+     - -14.08 dB
+     - 2.97 dB
+     - 1.777
+   * - fast_hot
+     - 14.27 / 16.46 dB
+     - 2.19 dB
+     - -12.73 dB
+     - -14.44 dB
+     - 4.16 dB
+     - 1.784
+
+K stays above 14 from 0.5 to 30 GHz at every corner. The group delay at tt
+runs from 86 to 162 ps (schematic), half a span of 38 ps, which misses the
+30 ps stretch target. The search traded it against the gain floor at
+slow_hot.
+
+Linearity
+---------
+
+The twotone bench (6.80 and 6.90 GHz tones at -45 and -35 dBm, transistors,
+tt) gives an IIP3 of -13.7 dBm with 15.2 dB of gain at 6.85 GHz, against
+-15.5 dBm with 20.3 dB for the first cut. The follower limits it. In a run on
+a copy of the sources with the tail source widened from 7 to 10 fingers,
+IIP3 rose to -12.9 dBm, but the supply power at fast_hot reached 27.4 mW
+against the 24 mW row. The -10 dBm stretch target is therefore not met.
+
+Headroom
+--------
+
+The stack voltages at 1.08 V are now lower than in the first cut, because the
+reference holds the pair's current near typical at the slow corners instead
+of letting it fall to 0.57 times. M1n and M2a reach 0.250 V at slow_cold and
+0.269 V at slow_hot against saturation voltages of 0.229 and 0.256 V (headroom
+bench). The project's stack_headroom row (0.40 V) stays on the pending list
+with this figure, after the three attempts recorded in the design failures.
+The gain floor, the noise figure and the supply change hold at both slow
+corners.
+
+Mismatch
+--------
+
+The input_current_sigma row runs 30 fixed-seed samples at tt on the extracted
+core, where each finger has its own draw: sigma over mean is 2.45%. ``make
+mismatch300`` (300 samples of the bias bench at tt, same netlist) gave
+MISMATCH300.
+
+Start-up and enable
+-------------------
+
+Settling after the supply ramp takes 0.04 us at most and after enable 1.08 us
+at most (slow_hot), against 2 us. With the start-up device's gate tied to VSS
+in the schematic and the layout, the reference stays at zero at tt,
+slow_cold, slow_hot and fast_cold, and the planted fault dead_startup fails
+the startup_settle row.
+
+Corner crossings
+----------------
+
+CROSSINGS
+
+The drawn core
+--------------
+
+``layout/core.py`` draws the core with the kit's PCells in rows. M1n's eight
+units share a row with the five replica fingers and the three compensation
+fingers, dummies at both ends. The beta multiplier's pair is B B A B B with
+dummies, the PMOS mirror units fill three interdigitated rows with MP3's
+units spread through them, the sinks share a row with MD near its middle, and
+RREF has dummy stripes. The coupling MIMs sit over the pair, joined at GATE by
+TopMetal1. The core measures CORE_AREA um2 with CORE_WIRING fF of wiring
+capacitance (run B, ``signoff run signoff/core.toml``), and the project's own
+rule script gives a largest tie distance of 10.30 um and no wide-metal spacing
+violation on the same GDS.
+
+Schematic core against extracted core, whole amplifier (S21 floor, S11, NF
+max):
+
+SCHEM_VS_EXTRACTED
 
 Changes from the published design
 ---------------------------------
@@ -102,122 +302,18 @@ University, 2009), which was simulated after layout in a 0.18 um CMOS process.
   replicas and large rppd resistors.
 * **Headroom of the pair.** M1p's gate is held from X1 by 30 kohm, so at DC
   M1p is a diode and X1 sits at VDD less Vsg of M1p. M1n keeps 0.45 V at tt but
-  only about 0.3 V at the slow corners.
+  only about 0.25 V at the slow corners.
 * **Coil Q.** Every coil is a lumped model with a series resistance for Q of
   8 at 6.85 GHz and 5 fF per nH from each end to VSS. The series resistance
   also carries the DC current, so Lch drops about 0.1 V.
 * **Wiring.** The published design took its wiring from an EM solver. Here
-  the drawn core is to be extracted (capacitance only) and put back into the
-  whole amplifier, while the coils stay outside it. The sparam and noise
-  decks will then instantiate the core netlist extracted in the same run, at
-  every corner, and fail when it is missing, so that the s21 and s11 rows see
-  the wiring at GATE and X1. Until the core is drawn, the schematics carry
-  estimated wire loads (the kit's cparasitic).
+  the drawn core is extracted (capacitance only) in the same run and put back
+  into the whole amplifier at every corner, while the coils stay outside it.
+  Stage 2 and the buffer are not drawn and keep estimated wire loads (the
+  kit's cparasitic).
 * **Degeneration of both devices.** The published input stage returns M1p's
   source to the supply. biora degenerates it by Lsp and decouples the supply
   at the far end of Lsp, so that M1p's gm adds to the input's real part.
 * **Inductive first-stage load.** X1 is loaded by an AC-coupled rppd in series
   with a coil (Lx), both in stage2 outside the drawn core, to hold the first
   stage's gain toward 10.6 GHz.
-
-Review fixes
-------------
-
-The first cut carries each fix of the design review (see the design review
-table): both sources degenerated, every gate RC at 90 ns or less at tt, the
-pair at 6.3 mA, Rpk at 25 ohm, M1n from eight instances and its replica from
-five, and the follower at 4.5 mA. The gate-source MIMs that the plan kept for
-trimming the branch time constants were not needed, because C_in is dominated
-by the Miller part of both gates and the search over the corners met the
-match without them.
-
-Input stage alone
------------------
-
-The input_zin bench drives GATE with a 1 A AC current into the core with its
-two source coils, X1 loaded by stage 2 and the buffer, PAD grounded. It prints
-the real part across the band, and the series C and L that fit the reactance
-at 3.1 and 6.85 GHz (``signoff sim signoff/biora.toml input_zin --corner
-CORNER``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - real part at 3.1 GHz
-     - at 6.85 GHz
-     - at 10.6 GHz
-     - least
-     - C_in
-   * - tt
-     - 37.9 ohm
-     - 29.3 ohm
-     - 60.3 ohm
-     - 29.0 ohm
-     - 1.30 pF
-   * - slow_cold
-     - 41.9 ohm
-     - 31.8 ohm
-     - 52.6 ohm
-     - 30.7 ohm
-     - 1.21 pF
-   * - slow_hot
-     - 37.2 ohm
-     - 30.2 ohm
-     - 55.0 ohm
-     - 29.6 ohm
-     - 1.12 pF
-   * - fast_cold
-     - 37.5 ohm
-     - 27.9 ohm
-     - 62.5 ohm
-     - 27.7 ohm
-     - 1.39 pF
-   * - fast_hot
-     - 34.3 ohm
-     - 26.9 ohm
-     - 64.0 ohm
-     - 26.9 ohm
-     - 1.34 pF
-
-C_in is larger than the 0.75 pF of the plan, because the Miller part of both
-gates is large at the first stage's gain. A larger R C product only eases the
-Bode-Fano bound. The search over the corners then settled on a small Lg
-(0.054 nH) with 3.6 nH in the shunt coil, and the ladder turns the 27 to 64
-ohm branch into the match that the s11 rows hold.
-
-The input_noise bench runs .noise on the input stage with its ladder and coils
-from a noiseless 50 ohm source to X1, with stage 2 and the buffer as the load.
-This run was made with stage 2 already sized, so it shows the input stage's
-share of the whole, not a step before stage 2. ``signoff sim
-signoff/biora.toml input_noise --corner slow_hot`` gives at most 3.02 dB across
-the band (2.39 dB at 6.85 GHz), against 4.51 dB for the whole amplifier at the
-same corner. The later stages add about 1.5 dB at slow_hot, more than the
-0.7 dB that the plan allowed them. The nf row still holds with 1 dB to spare.
-
-Mismatch
---------
-
-The input_current_sigma row runs 30 fixed-seed samples. ``make mismatch300``
-runs 300 samples of the bias bench at tt. It gave a sigma over mean of 1.79%
-for the input-stage current (6.28 mA nominal, 5.93 to 6.62 mA over the
-samples), against the 5% limit.
-
-Start-up and enable
--------------------
-
-The start-up branch senses the reference's NMOS gate and pulls the PMOS mirror
-gate down while the loop sits at zero. With the start-up device's gate tied to
-VSS the reference still starts at tt, slow_hot, fast_cold and fast_hot (startup
-bench), and stays at zero only at slow_cold. The planted fault dead_startup is therefore caught at
-slow_cold alone.
-
-Second-review runs
-------------------
-
-The runs behind the second reading of the design review were made on a copy of
-the sources with one change each, by ``signoff sim`` of the sparam and noise
-benches. With Lx at 0.01 nH, S21 at tt fell from 18.6 to 17.2 dB and the
-noise figure at slow_hot rose from 4.5 to 5.1 dB. With a 5 pF MIM from SRCP to
-VSS, S11 at tt rose from -11.2 to -6.7 dB. The second case is kept as the
-planted fault srcp_decoupling.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, from the specification and the
-architecture alone. Eight faults came out of that review and three more cases
-out of a second reading of the plan. Each row below gives the failing case, how
+architecture alone. Eight faults came out of that review, three more cases
+out of a second reading of the plan, and eleven out of the review of the first
+cut. Each row below gives the failing case, how
 severe it is, the fix that the first cut carries (or the reason for none) and
 the test or run that covers it. Figures quoted as results come from the
 schematic runs named in the design note.
@@ -92,15 +93,16 @@ Second reading
      - severity
      - fix
      - covered by
-   * - 9
+   * - S1
      - The S21 and S11 rows run the schematic core, so wiring capacitance of
        the drawn core at GATE and X1 could cost gain that no row sees.
      - high
-     - Not built yet. The sparam and noise decks must instantiate the core
-       netlist extracted in the same CI run at every corner, and fail when it
-       is missing.
-     - the pending rows extracted_core_in_sparam and core_layout
-   * - 10
+     - The core is drawn by layout/core.py, and every bench of the whole
+       amplifier simulates the netlist extracted in the same run (capacitance
+       only) at every corner. A missing layout fails the run.
+     - s21 and s11 rows on the extracted core, and the core's own
+       configuration (DRC, LVS, extraction)
+   * - S2
      - With only a resistor at X1 the first stage's load falls with frequency,
        and gain and noise budgets fail at 10.6 GHz.
      - high
@@ -109,7 +111,7 @@ Second reading
        noise benches give 1.2 to 1.4 dB less S21 at tt, slow_hot and
        slow_cold, and 5.1 dB in place of 4.5 dB of noise figure at slow_hot.
      - s21 and nf rows at every corner
-   * - 11
+   * - S3
      - A decoupling MIM at SRCP shorts Lsp at RF and leaves M1p undegenerated,
        so the match is lost.
      - high
@@ -117,3 +119,98 @@ Second reading
        capacitor to an AC ground. With a 5 pF MIM at SRCP the sparam bench
        gives S11 of -6.7 dB at tt.
      - planted fault srcp_decoupling, which must fail spec:s11_typical
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists and its simulated figures. The
+rows below carry the numbering of that review. Figures of the fixes are in the
+design note, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - The constant-gm reference moved the supply current from 8.7 mA
+       (slow_cold) to 24.3 mA (fast_hot, 32.1 mW) and the S21 band minimum
+       from 13.5 to 21.8 dB.
+     - high
+     - The reference's PTAT current is shaped by a CTAT branch (a wide diode
+       with an rppd across it) that is subtracted at each replica, so the
+       input-stage current stays within about 10% of typical at every corner.
+     - s21_floor, s21_ceiling and power_corners rows at every corner, with the
+       s21 row
+   * - 10
+     - S21 fell from 24.3 dB at 4 GHz to 18.6 dB at 10.6 GHz at tt, and the
+       group delay ran from 79 to 180 ps.
+     - high
+     - The ladder, stage 2 and the buffer were retuned over the five corners at
+       once, with flatness and group delay in the cost.
+     - s21_ripple row at every corner, group_delay stretch row at tt
+   * - 11
+     - S22 was -5.7 dB at fast_hot, set by the follower's 1/gm and the
+       reactance of a 5 pF Cout at 3.1 GHz.
+     - medium
+     - A 12.7 ohm rppd in series with a 10 pF Cout.
+     - s22 row at every corner, mu_factor row
+   * - 12
+     - Two-tone IIP3 was about -15 dBm at tt with 20 dB of gain at 6.85 GHz.
+     - medium
+     - The excess gain was traded for flatness and current. IIP3 stays short
+       of the -10 dBm stretch target (see the design note).
+     - twotone bench on transistors at tt, iip3_transistors stretch row
+   * - 13
+     - The leaf cells were grids generated from SPICE, not schematics.
+     - medium
+     - The xschem schematics are the sources, drawn as circuits with vector
+       instances for repeated units and netlisted by xschem in the Makefile.
+     - the first cut's sparam and bias figures at tt reproduced from the new
+       netlists (design note)
+   * - 14
+     - The series gate coil came out at 0.054 nH, which is a wire.
+     - low
+     - GATE joins PAD directly, and the ladder is the shunt coil with its MIM
+       and the series R-L-C branch of the pair.
+     - s11 rows at every corner
+   * - 15
+     - At the typical current and 1.08 V, M1n and M2a sat within 10 to 20 mV of
+       their saturation voltage at slow_cold.
+     - high
+     - No fix that keeps the gain window. The shaped reference holds the
+       current near typical at the slow corners, and the stacks stay short of
+       the project's 0.40 V bar, which stays on the pending list.
+     - stack_headroom row (pending) and stack_vdsat row at every corner, S21
+       at both slow corners
+   * - 16
+     - The replica mirrors left saturation at slow_cold, so the input current
+       was about 10% short and rose with the supply.
+     - high
+     - The PMOS mirrors run at a lower density, the reference's NMOS side is
+       cascoded, and a replica unit whose drain sits on an M1p replica adds
+       M1n's drain-voltage dependence back into the shaping branch.
+     - input_supply row at every corner
+   * - 17
+     - Holding S22 at -10 dB through the follower's current alone left about
+       130 mV of swing.
+     - high
+     - The series rppd before Cout sets S22, so the tail current is chosen for
+       swing (about 2.6 mA at tt).
+     - s22 row at every corner, twotone bench
+   * - 18
+     - A target on the current spread could not hold the gain window.
+     - medium
+     - The current spread is no target. The S21 floor, ceiling and ripple are
+       the rows.
+     - s21_floor, s21_ceiling and s21_ripple rows
+   * - 19
+     - The bias budget of 0.8 mA could not hold a 2.4 um2 replica.
+     - medium
+     - The replica is five 2 um fingers. The shaping and the compensation take
+       more current than the 1.2 mA budget (see the design note).
+     - input_current_sigma row over 30 samples, and the 300-sample run

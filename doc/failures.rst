@@ -76,3 +76,81 @@ signoff gave no value for any bench and reported that the schematic of stage2
 has no ``.subckt coil``, which stage2 uses. A leaf cell must find every
 subcircuit it uses among the listed cells, so the coil is now also listed as a
 cell whose schematic is ``spice/coil.spice``.
+
+Supply dependence of the reference
+----------------------------------
+
+The first redesign of the reference moved its PTAT current by 10.5% between
+1.08 and 1.32 V at tt (bias cell alone, operating point at both supplies).
+
+Cause: the four MN2 units see a drain voltage that follows the supply
+(VDD less Vsg of MP2), and the kit's NMOS at L = 3 um still changes its current
+by 6 to 8% between 0.24 and 0.46 V of Vds. The loop of a beta multiplier passes
+that error on about one for one. An ideal cascode on MN2 cut the change to
+1.6%, one on MP1 changed nothing.
+
+Fix: MC2 cascodes the MN2 side, with its gate from the diode MCB fed by MP7.
+The mirror units were widened to 28 um so that MP2's Vsg leaves MC2 room at
+1.08 V.
+
+CTAT current of the wrong sign
+------------------------------
+
+An rppd across a diode that a PMOS mirror feeds takes its Vgs/R current out of
+the diode, so a mirror of that diode carries the PTAT current less the CTAT
+one, and the temperature slope grew. The same happened with the rppd across
+the beta multiplier's own diode, which lowered the loop's current more at
+cold.
+
+Fix: the diode current (PTAT less CTAT) is mirrored as a sink at each replica
+node, beside a larger PMOS source from the reference, so the replica receives
+the PTAT part less the sink, which is a PTAT current plus the CTAT one.
+
+Input-stage current against supply
+----------------------------------
+
+With the reference held to 2 to 3.5% over the supply, the input-stage current
+still rose by 11 to 19% from 1.08 to 1.32 V at the five corners (bias bench).
+
+Cause: M1n's drain sits at VDD less Vsg of M1p, and at L = 0.13 um its current
+rises by about 12% for 0.22 V of Vds at a fixed gate voltage. L of 0.16, 0.2
+and 0.25 um gave 10 to 13%, so a longer M1n does not help. A diode-connected
+replica cannot see this.
+
+Fix: one replica unit (MRC) has its drain on a PMOS diode that replicates M1p
+(MPC), so its current carries M1n's dependence on the supply. A first version
+mirrored it as a sink at VBN1 and held the change to 2 to 6%, but cost about
+0.8 mA of bias current. MPC2 now adds it to the CTAT branch instead, where the
+replica sinks multiply it, with the same effect for about 0.1 mA.
+
+Power at fast_hot during the retuning
+-------------------------------------
+
+The first searches over the passives and the shaping raised the currents
+until the supply power at fast_hot reached 27 to 29 mW, above the 24 mW of the
+project's row, because power was not in the cost. A later search with the input
+current held near 3.3 mA met every other target, but left the pair well below
+the 6 mA that its noise budget needs.
+
+Fix: power at every corner and the block currents at tt (input stage 5.9 to
+6.7 mA, stage 2 and the tail 2.4 to 3.6 mA) were added to the cost.
+
+Mirror units after sizing
+-------------------------
+
+The search sized the mirrors by total width at a fixed finger count, so MP3,
+MP6 and the sinks had fingers other than the 7 um of MP2. Writing them as whole
+28 um units of 7 um fingers moved the currents by about 10% and the power at
+fast_hot to 23.6 mW.
+
+Fix: the shaping was searched again with fingers of the unit width, then the
+tail source was set to 7 fingers for 2.6 mA at tt.
+
+Resistors shorter than the kit allows
+-------------------------------------
+
+The search gave the series rppd before Cout a length of 0.22 um and Rpk one of
+0.40 um, below the 0.5 um of salicide block that rule Rppd.e asks for.
+
+Fix: both are 0.5 um long and wider (15.7 um and 11.5 um), which gives the same
+resistance with the contact part included (12.7 and 17.4 ohm at tt).

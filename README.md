@@ -4,22 +4,24 @@ biora is a 3.1 to 10.6 GHz low-noise amplifier IP for the receive channel of an
 ultra-wideband impulse-radar sensor, in IHP SG13G2 at transistor level. A
 fourth-order LC ladder matches the 50 ohm input onto a current-reused NMOS and
 PMOS pair, a second current-reused stage with a series-resonant interstage
-lifts the upper band, and a source follower drives the 50 ohm load. A
-constant-gm beta multiplier with start-up biases every stage through diode
-replicas. It runs from one supply of 1.08 to 1.32 V, from -40 to 85 C.
+lifts the upper band, and a source follower with a series rppd drives the
+50 ohm load. A beta-multiplier reference with start-up, whose PTAT current is
+shaped by a CTAT branch, biases every stage through diode replicas. It runs
+from one supply of 1.08 to 1.32 V, from -40 to 85 C.
 
 ```
-          Lp        Lg                                   Lint + Cint
-RFIN --+--LLL--+---LLL---[ input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
-       |  VSS  |          M1n + M1p             Lx + rppd at X1             follower, tail, Cout
-      Cp      GATE        Ls to VSS, Lsp to VDD  choke Lch, bypass Cb
-                                 ^               load Rpk + Lpk               ^
-                                 | VBN1          ^ VBN2                       | VBT
-EN -------------------------[ bias: beta multiplier, start-up, replicas ]-----+
+          Lp                                        Lint + Cint
+RFIN --+--LLL--+--[ core: input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
+       |  VSS  |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
+      pad    GATE   Ls to VSS, Lsp to VDD    choke Lch, bypass Cb        rppd + Cout
+                          ^ VBN1             load Rpk + Lpk                  ^ VBT
+                          |                  ^ VBN2                          |
+EN ----------------[ core: bias: beta multiplier, CTAT shaping, replicas ]--+
 ```
 
-The drawn block is `core` (input_stage and bias). The coils are lumped models
-outside it.
+The drawn block is `core` (input_stage and bias), laid out by
+`layout/core.py`. The coils are lumped models outside it, and stage 2 and the
+buffer are schematics with estimated wire loads.
 
 ## Ports
 
@@ -65,17 +67,21 @@ prints.
 
 ## Commands
 
-Build everything and run the main job, the sparam and noise benches at tt,
-which print their figures:
+Build everything (the Python environment, the netlists of the schematics and
+the core's GDS) and run the main job, the sparam and noise benches at tt:
 
     make main
 
-Run the tests, which are pytest, the schematic check and `signoff run` on every
-configuration in `signoff/`:
+Run the tests, which are pytest and `signoff run` on every configuration in
+`signoff/`:
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs what the tests need and calls `make test`. Runs too long
+for CI are make targets whose results are recorded in the design note:
+`make mismatch300` (300 mismatch samples of the bias bench at tt) and
+`make crossings` (each bench at the crossings of the ranges, from
+`runs/crossings.toml`). `make layout-plot` redraws `doc/core_layout.png`.
 
 ## Tools
 
@@ -87,21 +93,27 @@ by a package manager:
   on `signoff/pending`.
 - ngspice 45 with the kit's OSDI models.
 - xschem, for the netlists of the cell schematics.
+- KLayout, which draws the core with the kit's PCells, and Magic and netgen,
+  which `signoff` uses for the core's LVS and extraction.
 - the IHP SG13G2 kit under `$PDK_ROOT`.
 
-Python 3.11 with venv is needed too. `make venv` installs numpy, scikit-rf and
-pytest in `.venv`.
+Python 3.11 with venv is needed too. `make venv` installs numpy, scikit-rf,
+klayout and pytest in `.venv`.
 
 ## Sources
 
 | path | contents |
 |---|---|
-| `cells/*.cir` | hand-written SPICE of each leaf cell and of `core`, with the reason for each size beside the device |
-| `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols generated from those by `tools/schematic.py` |
+| `cells/*.sch`, `cells/*.sym` | hand-drawn xschem schematics and symbols of the leaf cells and of `core`, with the reason for each size beside the device |
+| `mk/netlists.mk` | netlists of the schematics by xschem |
+| `layout/core.py`, `mk/layout.mk` | the core's layout script and its make rules |
+| `layout/rules.py` | the project's own LU.b and wide-metal spacing measure |
+| `layout/plot.py` | the picture of the layout in `doc/` |
 | `spice/biora.spice` | top level, with the input coils and the supply decoupling |
 | `spice/coil.spice` | coil model, Q of 8 at 6.85 GHz |
-| `benches/` | ngspice decks of the sign-off rows and the design runs |
-| `rfmeasure/` | S-parameters, noise figure, K and mu from the decks' output |
-| `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `benches/` | ngspice decks of the sign-off rows and the design runs, and the headroom command |
+| `rfmeasure/` | S-parameters, group delay, noise figure, K, mu and two-tone IIP3 from the decks' output |
+| `signoff/` | sign-off configurations (`biora.toml` of kind models, `core.toml` of kind analog), the locked rows and the pending list |
+| `runs/` | the crossing corners, run by `make crossings` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
-| `doc/` | design note, design review and design failures |
+| `doc/` | design note, design review, design failures and the layout picture |
