@@ -10,8 +10,8 @@ current is shaped by a CTAT branch sets every current through diode replicas,
 with no amplifier in the bias path.
 
 Unless a figure names another run, it comes from ``signoff run
-signoff/biora.toml`` on the sources of this revision (run A, SIGNOFF OPEN,
-10 min 7 s wall on 8 cores). In that run the core (input stage and bias) is
+signoff/biora.toml`` on the sources of this revision (run A, 2026-12-24, SIGNOFF OPEN,
+6 min 40 s wall on 8 cores). In that run the core (input stage and bias) is
 its layout's extracted netlist (capacitance only), while stage 2, the buffer
 and the coils are schematic. Figures marked schematic come from ``signoff sim
 signoff/biora.toml BENCH --corner CORNER --schematic``, which simulates the
@@ -172,6 +172,41 @@ S22 -7.324 dB, K 11.871 and mu 1.3822, and the bias bench at tt gave
 comparison of the old and new netlists, by a throw-away script outside the
 project, found the same devices, nodes and parameters.
 
+Input stage alone
+-----------------
+
+The input_zin and input_noise benches drive the extracted core with its
+source coils, loaded by stage 2 and the buffer (``signoff sim
+signoff/biora.toml input_zin --corner CORNER --samples 0``, and input_noise at
+slow_hot). No row reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - real part into GATE, 3.1 / 6.85 / 10.6 GHz
+     - C_in
+   * - tt
+     - 45.4 / 36.5 / 76.1 ohm
+     - 1.89 pF
+   * - slow_cold
+     - 41.9 / 35.7 / 77.9 ohm
+     - 1.72 pF
+   * - slow_hot
+     - 41.5 / 35.6 / 68.7 ohm
+     - 1.46 pF
+   * - fast_cold
+     - 45.0 / 36.1 / 80.6 ohm
+     - 2.14 pF
+   * - fast_hot
+     - 44.2 / 36.0 / 76.1 ohm
+     - 1.87 pF
+
+The ladder turns this real part, which runs from 35 to 81 ohm, into S11 of
+-10.8 dB or less at every corner. At slow_hot the input stage alone has a
+noise figure of 3.49 dB at most in the band and 2.45 dB at 6.85 GHz, against
+the whole amplifier's 4.70 dB at most (run A).
+
 Gain, match and noise over the corners
 --------------------------------------
 
@@ -254,7 +289,9 @@ Mismatch
 The input_current_sigma row runs 30 fixed-seed samples at tt on the extracted
 core, where each finger has its own draw: sigma over mean is 2.45%. ``make
 mismatch300`` (300 samples of the bias bench at tt, same netlist) gave
-MISMATCH300.
+a sigma over mean of 2.63% (5.47 to 6.26 mA, sigma 155 uA), within the
+row's 5%. That run took 28 minutes of wall time on 8 cores, beside ``make
+crossings``.
 
 Start-up and enable
 -------------------
@@ -268,7 +305,92 @@ the startup_settle row.
 Corner crossings
 ----------------
 
-CROSSINGS
+``make crossings`` ran the sparam, noise, bias, startup and enable benches
+once at each corner of ``runs/crossings.toml`` (``signoff sim
+runs/crossings.toml BENCH --corner CORNER --samples 0``), on the extracted
+core, outside CI. slow_cold is a corner of the configuration as well and
+gave the same figures as run A. The crossings pair ss devices with bcs
+passives (rppd at 234 ohm per square, against 260) and ff devices with wcs
+passives (286 ohm per square).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 min / max
+     - ripple
+     - S11
+     - NF max
+     - input current
+     - supply change
+     - least stack Vds
+   * - fast_hot_lowv (ff, 1.08 V, 85 C)
+     - 12.89 / 15.00 dB
+     - 2.11 dB
+     - -12.99 dB
+     - 4.32 dB
+     - 6.36 mA
+     - 0.43%
+     - 0.343 V
+   * - slow_bcs_cold (ss, 1.08 V, -40 C)
+     - 13.63 / 17.53 dB
+     - 3.90 dB
+     - -11.69 dB
+     - 3.06 dB
+     - 7.11 mA
+     - 2.60%
+     - 0.201 V
+   * - slow_bcs_hot (ss, 1.08 V, 85 C)
+     - 10.66 / 16.10 dB
+     - 5.44 dB
+     - -13.55 dB
+     - 4.71 dB
+     - 7.20 mA
+     - 11.4%
+     - 0.201 V
+   * - fast_wcs_cold (ff, 1.32 V, -40 C)
+     - 12.74 / 15.60 dB
+     - 2.86 dB
+     - -11.88 dB
+     - 3.45 dB
+     - 4.42 mA
+     - 2.76%
+     - 0.591 V
+   * - fast_wcs_hot (ff, 1.32 V, 85 C)
+     - 11.94 / 14.58 dB
+     - 2.64 dB
+     - -12.59 dB
+     - 4.87 dB
+     - 4.74 mA
+     - 0.92%
+     - 0.548 V
+
+Every row of the specification holds at every crossing: S21 at least 10 dB,
+S11 at most -8 dB, the noise figure at most 5.5 dB, K at least 16 and mu at
+least 1.74, settling within 0.94 us, and power at most 19.8 mW. S22 reads
+-11.5 dB or less. The project's own rows miss at the crossings of process
+against passives:
+
+* s21_floor: 10.66 dB at slow_bcs_hot and 11.94 dB at fast_wcs_hot, against
+  12 dB;
+* s21_ripple: 3.90 dB at slow_bcs_cold and 5.44 dB at slow_bcs_hot, against
+  3 dB;
+* input_supply: 11.4% at slow_bcs_hot, against 5%.
+
+The cause is the reference's dependence on rppd. The beta multiplier's
+current goes as 1/R squared and the CTAT current as 1/R, and each replica
+receives the difference of the two, so a 10% change of rppd moves the
+input-stage current by about 23%: 5.78 mA at slow_cold becomes 7.11 mA with
+bcs passives, and 5.65 mA at fast_cold becomes 4.42 mA with wcs passives. At
+ss and 1.08 V the extra current leaves M1n and M2a at 0.20 V, below their
+saturation voltage, so the gain falls and tilts, and the replica mirrors
+leave saturation, so the current rises with the supply. With wcs passives at
+ff the current is 0.75 times typical and the gain floor falls below 12 dB.
+A mend needs a reference whose current follows rppd less, for example a
+weak-inversion PTAT term, which goes as 1/R like the CTAT term, and that
+changes the bias cell and the drawn core. It is not made in this revision:
+the case is listed on the pending list, with these figures, and not held as
+a row, since the crossings run outside CI. No row's limit was changed.
 
 The drawn core
 --------------
@@ -279,15 +401,49 @@ fingers, dummies at both ends. The beta multiplier's pair is B B A B B with
 dummies, the PMOS mirror units fill three interdigitated rows with MP3's
 units spread through them, the sinks share a row with MD near its middle, and
 RREF has dummy stripes. The coupling MIMs sit over the pair, joined at GATE by
-TopMetal1. The core measures CORE_AREA um2 with CORE_WIRING fF of wiring
-capacitance (run B, ``signoff run signoff/core.toml``), and the project's own
+TopMetal1. The core measures 28869 um2 with 1371.6 fF of wiring
+capacitance (run B, ``signoff run signoff/core.toml``, SIGNOFF PASS in 23 s: DRC
+clean, LVS matched, the via fault caught), and the project's own
 rule script gives a largest tie distance of 10.30 um and no wide-metal spacing
 violation on the same GDS.
 
 Schematic core against extracted core, whole amplifier (S21 floor, S11, NF
 max):
 
-SCHEM_VS_EXTRACTED
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 min, schematic / extracted
+     - S11 max, schematic / extracted
+     - NF max, schematic / extracted
+   * - tt
+     - 15.05 / 14.38 dB
+     - -14.03 / -11.68 dB
+     - 3.50 / 3.77 dB
+   * - slow_cold
+     - 15.30 / 14.72 dB
+     - -13.39 / -10.81 dB
+     - 2.95 / 3.16 dB
+   * - slow_hot
+     - 13.44 / 12.74 dB
+     - -15.08 / -11.94 dB
+     - 4.36 / 4.70 dB
+   * - fast_cold
+     - 15.53 / 14.94 dB
+     - -13.25 / -11.84 dB
+     - 2.79 / 2.97 dB
+   * - fast_hot
+     - 14.94 / 14.27 dB
+     - -14.18 / -12.73 dB
+     - 3.89 / 4.16 dB
+
+The schematic figures come from ``signoff sim signoff/biora.toml sparam
+--corner CORNER --schematic`` and the same for noise, the extracted ones from
+run A. The core's wiring costs 0.6 to 0.7 dB of the gain floor, 1.4 to
+3.1 dB of S11 and 0.2 to 0.3 dB of noise figure. With the extracted core the
+gain floor is 12.74 dB at slow_hot, 2.74 dB over the specification's 10 dB,
+so the wiring leaves the 2 dB of gain margin that the architecture asks.
 
 Changes from the published design
 ---------------------------------

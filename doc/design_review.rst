@@ -34,15 +34,17 @@ Plan review
      - A series branch of 0.21 pF cannot reach -8 dB from 3.1 to 10.6 GHz
        through any network (Bode-Fano).
      - high
-     - C_in reads 1.30 pF at tt (input_zin run), above the planned 0.75 pF
-       because of the Miller part of both gates, which only eases the bound.
+     - C_in reads 1.89 pF at tt (input_zin run on the extracted core), above
+       the planned 0.75 pF because of the Miller part of both gates and the
+       core's wiring, which only eases the bound.
        The ladder values came from a search over all five corners at once.
      - s11 row at every corner
    * - 3
      - At 4 mA and 0.75 pF the input stage alone was about 6 dB at 10.6 GHz,
        and the amplifier about 6.6 dB at slow_hot.
      - high
-     - The pair runs at 6.3 mA with about 85 mS of gm,tot at tt.
+     - The pair runs at 5.9 mA at tt, held near it at every corner by the
+       shaped reference.
      - nf row at every corner, and the input_noise run in the design note
    * - 4
      - Gate RCs of 300 ns made enable settling miss 2 us.
@@ -116,8 +118,9 @@ Second reading
        so the match is lost.
      - high
      - The decoupling sits at VDD, at the far end of Lsp, and SRCP has no
-       capacitor to an AC ground. With a 5 pF MIM at SRCP the sparam bench
-       gives S11 of -6.7 dB at tt.
+       capacitor to an AC ground. With a 5 pF MIM at SRCP, placed at the top
+       level since the core is drawn, the sparam bench gives S11 of -5.3 dB
+       at tt on the extracted core.
      - planted fault srcp_decoupling, which must fail spec:s11_typical
 
 Review of the first cut

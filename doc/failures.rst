@@ -154,3 +154,24 @@ The search gave the series rppd before Cout a length of 0.22 um and Rpk one of
 
 Fix: both are 0.5 um long and wider (15.7 um and 11.5 um), which gives the same
 resistance with the contact part included (12.7 and 17.4 ohm at tt).
+
+Reference current against the resistor corner
+---------------------------------------------
+
+At the crossings of process against passives (``make crossings``, extracted
+core) the input-stage current was 7.11 mA at ss, -40 C with bcs passives
+against 5.78 mA with wcs, and 4.42 mA at ff, -40 C with wcs passives against
+5.65 mA with bcs. At ss, 85 C and bcs, M1n and M2a were left 0.20 V, S21's
+floor fell to 10.66 dB, the ripple rose to 5.44 dB and the current rose by
+11.4% from 1.08 to 1.32 V.
+
+Cause: the beta multiplier's current goes as 1/R squared and the CTAT
+branch's as 1/R, and the replicas receive their difference, so rppd's 10%
+corner moves the current by about 23%. The five corners of the configuration
+pair ss with wcs passives and ff with bcs, where the two shifts partly cancel,
+so the search over those corners did not see it.
+
+Fix: none in this revision. A reference whose terms both go as 1/R (a
+weak-inversion PTAT term against the CTAT term) would change the bias cell
+and the drawn core. The case is on the pending list with its figures. Every
+row of the specification holds at the crossings.

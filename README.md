@@ -35,35 +35,55 @@ buffer are schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from `signoff run signoff/biora.toml`, run on
-2026-12-23 on the sources of this revision (SIGNOFF OPEN). Its wall time was
-19 s on 8 cores, with both planted faults caught. Every figure is from the
-schematic netlists with estimated wire loads. None is from an extracted layout
-or from the model, since neither exists yet. Worst is the worst value over the
-five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row
-applies.
+The figures below come from the final CI run, `.ci/run` on a clean clone on
+2026-12-24, whose `signoff run signoff/biora.toml` ended SIGNOFF OPEN in
+BIORA_WALL on 8 cores with both planted faults caught, and whose `signoff run
+signoff/core.toml` ended SIGNOFF PASS in CORE_WALL (DRC clean, LVS matched,
+the layout fault caught). In every bench of the whole amplifier the core
+(input stage and bias) is the extracted netlist of its layout (capacitance
+only), and stage 2, the buffer and the coils are schematic; signoff's
+values.csv labels every figure "schematic" for that reason. No figure is from
+a model, since none exists yet. Worst is the worst value over the five
+corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row applies.
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 18.56 dB | tt | met |
-| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -11.18 dB | tt | met |
-| S21, 3.1 to 10.6 GHz | at least 10 dB | 13.49 dB | slow_cold | met |
-| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.39 dB | fast_hot | met |
-| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 4.51 dB | slow_hot | met |
-| K, 0.5 to 30 GHz | above 1 | 9.22 | fast_hot | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.256 | fast_hot | met |
-| settling after a 10 us supply ramp | at most 2 us | 0.07 us | slow_hot | met |
-| settling after enable rises | at most 2 us | 0.80 us | slow_hot | met |
-| input-stage current, sigma over mean, 30 samples | at most 5% | 1.7% | tt | met |
-| supply power at 1.2 V, 27 C | at most 24 mW | 18.27 mW | tt | met |
-| noise figure at 6.85 GHz (stretch) | at most 4 dB | 2.52 dB | tt | met |
-| model against transistors, S21 at 6.85 GHz | at most 1 dB | | | pending, no model yet |
-| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | | | not measured, no model yet |
-| least Vds of the stacked devices (own row) | at least 0.40 V | 0.288 V | slow_hot | unmet, pending |
-| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.299 V | fast_hot | met |
+| row | limit | worst | at | netlist | status |
+|---|---|---|---|---|---|
+| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 14.38 dB | tt | extracted core | met |
+| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -11.68 dB | tt | extracted core | met |
+| S21, 3.1 to 10.6 GHz | at least 10 dB | 12.74 dB | slow_hot | extracted core | met |
+| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.81 dB | slow_cold | extracted core | met |
+| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 4.70 dB | slow_hot | extracted core | met |
+| K, 0.5 to 30 GHz | above 1 | 14.32 | fast_cold | extracted core | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.775 | tt | extracted core | met |
+| settling after a 10 us supply ramp | at most 2 us | 0.04 us | slow_cold | extracted core | met |
+| settling after enable rises | at most 2 us | 1.08 us | slow_hot | extracted core | met |
+| input-stage current, sigma over mean, 30 samples | at most 5% | 2.45% | tt | extracted core | met |
+| supply power at 1.2 V, 27 C | at most 24 mW | 16.62 mW | tt | extracted core | met |
+| noise figure at 6.85 GHz (stretch) | at most 4 dB | 2.86 dB | tt | extracted core | met |
+| model against transistors, S21 at 6.85 GHz | at most 1 dB | | | | pending, no model yet |
+| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | | | | not measured, no model yet |
+| S21 band minimum (own row) | at least 12 dB | 12.74 dB | slow_hot | extracted core | met |
+| S21 band maximum (own row) | at most 20 dB | 17.07 dB | fast_cold | extracted core | met |
+| S21 ripple in the band (own row) | at most 3 dB | 2.19 dB | fast_hot | extracted core | met |
+| S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -12.17 dB | slow_cold | extracted core | met |
+| supply power at every corner (own row) | at most 24 mW | 22.09 mW | fast_hot | extracted core | met |
+| input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.95% | slow_hot | extracted core | met |
+| least Vds of the stacked devices (own row) | at least 0.40 V | 0.250 V | slow_cold | extracted core | unmet, pending |
+| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.256 V | slow_hot | extracted core | met |
+| two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.75 dBm | tt | extracted core | missed |
+| group delay variation, tt (own stretch row) | at most 30 ps | 38.1 ps | tt | extracted core | missed |
+
+The core's own configuration gives 5.65 to 6.38 mA of input-stage current
+over the five corners (row 5 to 7 mA), a largest tie distance of 10.3 um
+(LU.b, at most 20 um) and no wide-metal spacing violation, on 28869 um2 of
+core with 1372 fF of wiring.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
-prints.
+prints. Runs outside CI are in the design note: `make mismatch300` gave a
+sigma over mean of 2.63% over 300 samples, and `make crossings` found every
+row of the specification held at the crossings of the ranges, while the
+project's gain-floor, ripple and supply rows miss where the passives' corner
+crosses the process's (listed as passive_crossings).
 
 ## Commands
 
