@@ -36,10 +36,13 @@ buffer are schematics with estimated wire loads.
 ## Results
 
 The figures below come from the final CI run, `.ci/run` on a clean clone on
-2026-12-24, whose `signoff run signoff/biora.toml` ended SIGNOFF OPEN in
-BIORA_WALL on 8 cores with both planted faults caught, and whose `signoff run
-signoff/core.toml` ended SIGNOFF PASS in CORE_WALL (DRC clean, LVS matched,
-the layout fault caught). In every bench of the whole amplifier the core
+2026-12-24 with an empty HOME, which took 9 min 48 s of wall time on 8 cores
+in all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with 367 s
+for the rows and 80 s for the faults (both planted faults caught), and its
+`signoff run signoff/core.toml` ended SIGNOFF PASS in about 55 s (DRC clean,
+LVS matched, the layout fault caught). A run of `signoff run
+signoff/biora.toml` alone on the same sources took 6 min 40 s of wall time
+and gave the same figures. In every bench of the whole amplifier the core
 (input stage and bias) is the extracted netlist of its layout (capacitance
 only), and stage 2, the buffer and the coils are schematic; signoff's
 values.csv labels every figure "schematic" for that reason. No figure is from
