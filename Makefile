@@ -3,12 +3,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest venv signoff mismatch300 crossings clean
+.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings clean
 
-all: venv netlists layout
+all: venv netlists layout model
 
 include mk/netlists.mk
 include mk/layout.mk
+include mk/model.mk
 
 # measurement environment
 venv: $(PYTHON_VENV)/.installed
@@ -33,6 +34,17 @@ signoff: all
 	done; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# table, plots and touchstone files of the last sign-off run, which this
+# target does not start
+datasheet: venv
+	$(PYTHON_VENV)/bin/python doc/datasheet.py build/signoff/biora
+
+# p1db and iip3 of the model fitted in the last sign-off run, at 3.1, 6.85
+# and 10.6 ghz and every corner, too long for ci
+linearity: all
+	$(PYTHON_VENV)/bin/python benches/linearity.py build/signoff/biora > build/linearity.txt
+	cat build/linearity.txt
 
 # 300 mismatch samples of the bias point, too long for ci
 mismatch300: all

@@ -41,5 +41,15 @@ else
     print settle_us
   end
 end
+
+* currents on a 10 ns grid for the datasheet, written after the figures
+* because the new plot becomes the current one
+set transient = $curplot
+setplot new
+compose time start=0 stop=20u lin=2001
+setscale time
+let supply = interpolate({$transient}.supply)
+let input = interpolate({$transient}.input)
+wrdata startup_currents.txt supply input
 .endc
 .end

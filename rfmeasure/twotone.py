@@ -21,7 +21,6 @@ from rfmeasure.files import MeasureError, read_wrdata
 R_SOURCE = 50.0
 R_LOAD = 50.0
 TONES = (6.80e9, 6.90e9)
-PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 RUNS = ("twotone_low.txt", "twotone_high.txt")
 
 SLOPE_TOLERANCE = 0.5
@@ -32,7 +31,11 @@ LEAST_POWER_STEP_DB = 3.0
 PERIOD_TOLERANCE = 1e-3
 
 
-def read_run(path):
+def products(tones):
+    return (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+
+
+def read_run(path, tones=TONES):
     """Return (step, emf, output) over the whole periods of one run."""
     time, (emf, output) = read_wrdata(path, 2, complex_values=False, scale="time")
     if time.size < 3:
@@ -44,7 +47,7 @@ def read_run(path):
     if np.max(np.abs(np.diff(time) - step)) > 0.01 * step:
         raise MeasureError(f"{path}: time points are not evenly spaced")
 
-    for frequency in TONES + PRODUCTS:
+    for frequency in tuple(tones) + products(tones):
         periods = span * frequency
         if periods < 1 or abs(periods - round(periods)) > PERIOD_TOLERANCE:
             raise MeasureError(
@@ -67,12 +70,12 @@ def dbm(peak, resistance):
     return 10 * np.log10(peak ** 2 / (2 * resistance) / 1e-3)
 
 
-def levels(path):
+def levels(path, tones=TONES):
     """Return (input, tone, product) in dBm: available input power per tone, weaker output tone, stronger product."""
-    step, emf, output = read_run(path)
+    step, emf, output = read_run(path, tones)
 
     available = []
-    for frequency in TONES:
+    for frequency in tones:
         peak = amplitude(emf, step, frequency)
         if peak == 0:
             raise MeasureError(f"{path}: no source tone at {frequency / 1e9:g} GHz")
@@ -82,17 +85,17 @@ def levels(path):
         raise MeasureError(
             f"{path}: source tones of {available[0]:.2f} and {available[1]:.2f} dBm are not equal")
 
-    tones = [amplitude(output, step, frequency) for frequency in TONES]
-    products = [amplitude(output, step, frequency) for frequency in PRODUCTS]
-    for frequency, peak in zip(TONES + PRODUCTS, tones + products):
+    frequencies = tuple(tones) + products(tones)
+    peaks = [amplitude(output, step, frequency) for frequency in frequencies]
+    for frequency, peak in zip(frequencies, peaks):
         if peak == 0:
             raise MeasureError(f"{path}: nothing at {frequency / 1e9:g} GHz in the output")
-    return float(np.mean(available)), float(dbm(min(tones), R_LOAD)), float(dbm(max(products), R_LOAD))
+    return float(np.mean(available)), float(dbm(min(peaks[:2]), R_LOAD)), float(dbm(max(peaks[2:]), R_LOAD))
 
 
-def figures(directory):
+def figures(directory, tones=TONES):
     (low_in, low_tone, low_product), (high_in, high_tone, high_product) = (
-        levels(Path(directory) / name) for name in RUNS)
+        levels(Path(directory) / name, tones) for name in RUNS)
     if high_in - low_in < LEAST_POWER_STEP_DB:
         raise MeasureError(
             f"{RUNS[1]} is driven at {high_in:.2f} dBm, less than {LEAST_POWER_STEP_DB:g} dB "

@@ -106,6 +106,12 @@ for CI are make targets whose results are recorded in the design note:
 `make crossings` (each bench at the crossings of the ranges, from
 `runs/crossings.toml`). `make layout-plot` redraws `doc/core_layout.png`.
 
+After a sign-off run, `make datasheet` writes the datasheet's table of
+electrical characteristics (`doc/characteristics.rst`), its plots
+(`doc/datasheet/`) and a Touchstone file of each corner
+(`build/touchstone/biora_CORNER.s2p`) from `build/signoff/biora`. It starts
+no run, and fails where a figure or a data file of the run is missing.
+
 ## Tools
 
 The project needs these tools of the machine image, none of which is installed
@@ -115,13 +121,14 @@ by a package manager:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
   on `signoff/pending`.
 - ngspice 45 with the kit's OSDI models.
+- OpenVAF, which compiles the behavioural model for ngspice.
 - xschem, for the netlists of the cell schematics.
 - KLayout, which draws the core with the kit's PCells, and Magic and netgen,
   which `signoff` uses for the core's LVS and extraction.
 - the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Python 3.11 with venv is needed too. `make venv` installs numpy, scikit-rf,
-klayout and pytest in `.venv`.
+matplotlib, klayout and pytest in `.venv`.
 
 ## Sources
 
@@ -135,8 +142,11 @@ klayout and pytest in `.venv`.
 | `spice/biora.spice` | top level, with the input coils and the supply decoupling |
 | `spice/coil.spice` | coil model, Q of 8 at 6.85 GHz |
 | `benches/` | ngspice decks of the sign-off rows and the design runs, and the headroom command |
+| `model/biora.va`, `mk/model.mk` | behavioural Verilog-A model of the amplifier and its OSDI build |
+| `model/fit.py` | fits of the model's filter sections, limiters and noise to block runs |
 | `rfmeasure/` | S-parameters, group delay, noise figure, K, mu and two-tone IIP3 from the decks' output |
 | `signoff/` | sign-off configurations (`biora.toml` of kind models, `core.toml` of kind analog), the locked rows and the pending list |
 | `runs/` | the crossing corners, run by `make crossings` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
+| `doc/datasheet.py`, `doc/datasheet.rst` | the datasheet and the script that writes its table, plots and Touchstone files |
 | `doc/` | design note, design review, design failures and the layout picture |
