@@ -158,7 +158,12 @@ def fit_blocks(folder):
         # past the amplifier's own 1 db point, is left without a limiter
         gain_db = 20 * np.log10(output / driven)
         if gain_db[0] - gain_db.min() >= fit.LEAST_COMPRESSION_DB:
-            fitted.saturation = fit.fit_saturation(abs(fitted.response(np.array([CENTRE]))[0]), driven, output)
+            # the compression is fitted about the transient's own small-signal
+            # gain, which can differ from the ac fit's by a few tenths of a db;
+            # the limiter is then scaled to see the same drive behind the ac gain
+            small_signal = output[0] / driven[0]
+            ac_gain = abs(fitted.response(np.array([CENTRE]))[0])
+            fitted.saturation = fit.fit_saturation(small_signal, driven, output) * ac_gain / small_signal
         blocks[block] = fitted
 
     # stage 2's own noise: the output noise of its run referred to x1 through

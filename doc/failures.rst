@@ -175,3 +175,36 @@ Fix: none in this revision. A reference whose terms both go as 1/R (a
 weak-inversion PTAT term against the CTAT term) would change the bias cell
 and the drawn core. The case is on the pending list with its figures. Every
 row of the specification holds at the crossings.
+
+Model noise figure from a driven stage 2
+----------------------------------------
+
+The first fit of the model's noise gave a noise figure of 7.41 dB at most in
+the band at tt, against 3.77 dB for the transistors (model bench, tt).
+
+Cause: stage 2's noise was read as the input-referred noise of the series
+source that drives its input in its own run. That run still holds the input
+stage, whose noise reaches stage 2's input through the series source, so it
+was counted twice. The source's gain to the output is also lower than that of
+stage 2's input node, because the node X1 moves against the drive.
+
+Fix: stage 2's density is the output noise of its run referred to X1 through
+the fitted stage 2 and buffer, less the input block's own noise at X1. The
+model then read 3.80 dB at tt, 3.31 dB at slow_cold and 4.85 dB at slow_hot.
+
+A compression that tanh cannot follow
+-------------------------------------
+
+With the interstage-cap fault applied, the input block's gain rose by 1.2 dB
+from 20 to 100 mV of drive before it fell, and the tanh fit missed the sweep
+by 1.43 dB, so the model bench gave no figure at slow_hot.
+
+Cause: the input block was driven to 0.4 V, far past the amplifier's own
+1 dB point, where the faulted block expands.
+
+Fix: the input block is driven to 0.2 V at most (-4 dBm available, 19 dB
+above the amplifier's 1 dB point), and a block that compresses by less than
+0.5 dB over its sweep is left without a limiter. In the design that holds
+for the input block at every corner, where stage 2 and the buffer set the
+compression. The faulted circuit now gives the model a band minimum of
+-4.1 dB at slow_hot, which the model_floor row catches.
