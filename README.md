@@ -21,7 +21,10 @@ EN ----------------[ core: bias: beta multiplier, CTAT shaping, replicas ]--+
 
 The drawn block is `core` (input_stage and bias), laid out by
 `layout/core.py`. The coils are lumped models outside it, and stage 2 and the
-buffer are schematics with estimated wire loads.
+buffer are schematics with estimated wire loads. A behavioural Verilog-A
+model (`model/biora.va`) is fitted at each corner from runs of the three
+blocks on transistors and checked against the whole amplifier. The datasheet
+is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 
 ## Ports
 
@@ -106,7 +109,9 @@ for CI are make targets whose results are recorded in the design note:
 `make crossings` (each bench at the crossings of the ranges, from
 `runs/crossings.toml`). `make layout-plot` redraws `doc/core_layout.png`.
 
-After a sign-off run, `make datasheet` writes the datasheet's table of
+After a sign-off run, `make linearity` runs the model fitted at each corner
+of that run for P1dB and two-tone IIP3 at 3.1, 6.85 and 10.6 GHz (printed and
+kept in `build/linearity.txt`), and `make datasheet` writes the datasheet's table of
 electrical characteristics (`doc/characteristics.rst`), its plots
 (`doc/datasheet/`) and a Touchstone file of each corner
 (`build/touchstone/biora_CORNER.s2p`) from `build/signoff/biora`. It starts
@@ -128,7 +133,7 @@ by a package manager:
 - the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Python 3.11 with venv is needed too. `make venv` installs numpy, scikit-rf,
-matplotlib, klayout and pytest in `.venv`.
+matplotlib, pillow, klayout and pytest in `.venv`.
 
 ## Sources
 
@@ -141,7 +146,7 @@ matplotlib, klayout and pytest in `.venv`.
 | `layout/plot.py` | the picture of the layout in `doc/` |
 | `spice/biora.spice` | top level, with the input coils and the supply decoupling |
 | `spice/coil.spice` | coil model, Q of 8 at 6.85 GHz |
-| `benches/` | ngspice decks of the sign-off rows and the design runs, and the headroom command |
+| `benches/` | ngspice decks of the sign-off rows and the design runs, the headroom command, the model bench (`fit_model.py`) and the linearity runs of the model |
 | `model/biora.va`, `mk/model.mk` | behavioural Verilog-A model of the amplifier and its OSDI build |
 | `model/fit.py` | fits of the model's filter sections, limiters and noise to block runs |
 | `rfmeasure/` | S-parameters, group delay, noise figure, K, mu and two-tone IIP3 from the decks' output |
@@ -149,4 +154,4 @@ matplotlib, klayout and pytest in `.venv`.
 | `runs/` | the crossing corners, run by `make crossings` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
 | `doc/datasheet.py`, `doc/datasheet.rst` | the datasheet and the script that writes its table, plots and Touchstone files |
-| `doc/` | design note, design review, design failures and the layout picture |
+| `doc/` | design note, design review, design failures, the records of the attempts on out-of-reach rows (`doc/attempts/`) and the layout picture |
