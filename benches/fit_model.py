@@ -179,23 +179,6 @@ def fit_blocks(folder):
     return blocks, densities
 
 
-def model_deck(card, source, body):
-    return f"""biora verilog-a model
-.model {card}
-n1 port1 port2 biora_model_card
-v1 source1 0 dc 0 {source}
-r1 source1 port1 50 noisy=0
-r2 port2 0 50 noisy=0
-
-.control
-set num_threads=1
-pre_osdi {OSDI}
-{body}
-.endc
-.end
-"""
-
-
 def model_deck(card, body, tones=None):
     """The fitted model between 50 ohm ports, from one source or from two tones in series."""
     if tones:

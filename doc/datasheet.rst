@@ -122,9 +122,11 @@ process, supply and temperature. The slow corners take the kit's worst-case
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run of ``signoff/biora.toml`` on the
-sources of this revision. In every bench of the whole amplifier the core is
-the extracted netlist of its layout (capacitance only), while stage 2, the
+Every figure comes from the release run of ``signoff run --release
+signoff/biora.toml`` on the sources of this revision (2026-12-24, SIGNOFF
+OPEN with stack_headroom its one open row, recorded as out of reach). In
+every bench of the whole amplifier the core is the extracted netlist of its
+layout (capacitance only), while stage 2, the
 buffer and the coils are schematic. Min and max are taken over the corners at
 which a row runs, and typ is the figure at tt. A row marked stretch is a goal
 that is printed and gates no sign-off. Rows whose source is the model are read
@@ -169,10 +171,80 @@ datasheet``.
 Linearity
 ---------
 
-The model's P1dB and IIP3 at 3.1, 6.85 and 10.6 GHz are recorded by ``make
-linearity``.
+The model's P1dB and IIP3 at 3.1, 6.85 and 10.6 GHz come from ``make
+linearity`` on the models fitted in the release run named above: a
+single-tone sweep for P1dB, and two tones 100 MHz apart at -45 and -35 dBm
+for IIP3. Every figure here is the model's. The one point where a
+transistor run compares them, tt at 6.85 GHz, has the model's IIP3 1.15 dB
+below the transistors' -13.75 dBm; no transistor run checks the others.
 
-LINEARITY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - frequency (GHz)
+     - P1dB (dBm)
+     - IIP3 (dBm)
+   * - tt
+     - 3.1
+     - -23.51
+     - -14.84
+   * - tt
+     - 6.85
+     - -23.71
+     - -14.83
+   * - tt
+     - 10.6
+     - -23.78
+     - -15.01
+   * - slow_cold
+     - 3.1
+     - -25.08
+     - -16.46
+   * - slow_cold
+     - 6.85
+     - -25.21
+     - -16.38
+   * - slow_cold
+     - 10.6
+     - -25.10
+     - -16.34
+   * - slow_hot
+     - 3.1
+     - -22.39
+     - -13.69
+   * - slow_hot
+     - 6.85
+     - -23.16
+     - -14.28
+   * - slow_hot
+     - 10.6
+     - -23.20
+     - -14.45
+   * - fast_cold
+     - 3.1
+     - -23.81
+     - -15.17
+   * - fast_cold
+     - 6.85
+     - -23.93
+     - -15.07
+   * - fast_cold
+     - 10.6
+     - -23.95
+     - -15.18
+   * - fast_hot
+     - 3.1
+     - -22.23
+     - -13.55
+   * - fast_hot
+     - 6.85
+     - -22.70
+     - -13.80
+   * - fast_hot
+     - 10.6
+     - -22.79
+     - -14.00
 
 Layout
 ------

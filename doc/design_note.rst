@@ -9,9 +9,10 @@ series rppd drives the 50 ohm load. A beta-multiplier reference whose PTAT
 current is shaped by a CTAT branch sets every current through diode replicas,
 with no amplifier in the bias path.
 
-Unless a figure names another run, it comes from ``signoff run
-signoff/biora.toml`` on the sources of this revision (run A, 2026-12-24, SIGNOFF OPEN,
-6 min 40 s wall on 8 cores). In that run the core (input stage and bias) is
+Unless a figure names another run, it comes from ``signoff run --release
+signoff/biora.toml`` on the sources of this revision (run A, 2026-12-24,
+SIGNOFF OPEN with stack_headroom its one open row, recorded as out of reach;
+7 min 40 s wall on 8 cores). In that run the core (input stage and bias) is
 its layout's extracted netlist (capacitance only), while stage 2, the buffer
 and the coils are schematic. Figures marked schematic come from ``signoff sim
 signoff/biora.toml BENCH --corner CORNER --schematic``, which simulates the
@@ -377,20 +378,30 @@ against passives:
   3 dB;
 * input_supply: 11.4% at slow_bcs_hot, against 5%.
 
-The cause is the reference's dependence on rppd. The beta multiplier's
-current goes as 1/R squared and the CTAT current as 1/R, and each replica
-receives the difference of the two, so a 10% change of rppd moves the
-input-stage current by about 23%: 5.78 mA at slow_cold becomes 7.11 mA with
-bcs passives, and 5.65 mA at fast_cold becomes 4.42 mA with wcs passives. At
-ss and 1.08 V the extra current leaves M1n and M2a at 0.20 V, below their
-saturation voltage, so the gain falls and tilts, and the replica mirrors
-leave saturation, so the current rises with the supply. With wcs passives at
-ff the current is 0.75 times typical and the gain floor falls below 12 dB.
-A mend needs a reference whose current follows rppd less, for example a
-weak-inversion PTAT term, which goes as 1/R like the CTAT term, and that
-changes the bias cell and the drawn core. It is not made in this revision:
-the case is listed on the pending list, with these figures, and not held as
-a row, since the crossings run outside CI. No row's limit was changed.
+The cause is the reference's dependence on rppd. Every current of the
+reference is a voltage across rppd: the beta multiplier's unit current and
+MD's current (the beta multiplier's copy less the CTAT current through RC)
+both grow by 1.3 to 1.5 times from wcs to bcs passives, and each replica
+receives their difference, so it follows rppd about as 1/R. From wcs to bcs
+(286 to 234 ohm per square, 18% less) the input-stage current rises by 23%
+at ss and -40 C (5.78 to 7.11 mA), and at ff and -40 C it falls by 22% from
+bcs to wcs (5.65 to 4.42 mA). At ss and 1.08 V the extra current leaves M1n
+and M2a at 0.20 V, below their saturation voltage, so the gain falls and
+tilts, and the replica mirrors leave saturation, so the current rises with
+the supply. With wcs passives at ff the current is 0.75 times typical and
+the gain floor falls below 12 dB.
+
+Three attempts, recorded in ``doc/attempts/`` and run on the schematic core
+by throw-away scripts outside the project, found no design that holds the
+crossings: reweighting the reference (its dependence on rppd hardly moved),
+scaling every branch by one factor from 0.8 to 1.2 (the two crossings want
+opposite factors), and shaping each branch against the figures (best: a
+ripple of 3.54 dB at ss, 85 C with bcs, and a floor of 12.64 dB on the
+schematic at ff with wcs, about 11.9 dB once extracted). A current that did
+not follow rppd would need a reference not set by a resistor, which was not
+tried. The case stays on the pending list with these figures, and is not
+held as a row, since the crossings run outside CI. No row's limit was
+changed.
 
 The drawn core
 --------------
@@ -402,7 +413,7 @@ dummies, the PMOS mirror units fill three interdigitated rows with MP3's
 units spread through them, the sinks share a row with MD near its middle, and
 RREF has dummy stripes. The coupling MIMs sit over the pair, joined at GATE by
 TopMetal1. The core measures 28869 um2 with 1371.6 fF of wiring
-capacitance (run B, ``signoff run signoff/core.toml``, SIGNOFF PASS in 23 s: DRC
+capacitance (run B, ``signoff run signoff/core.toml``, SIGNOFF PASS in 18 s: DRC
 clean, LVS matched, the via fault caught), and the project's own
 rule script gives a largest tie distance of 10.30 um and no wide-metal spacing
 violation on the same GDS.
@@ -444,6 +455,103 @@ run A. The core's wiring costs 0.6 to 0.7 dB of the gain floor, 1.4 to
 3.1 dB of S11 and 0.2 to 0.3 dB of noise figure. With the extracted core the
 gain floor is 12.74 dB at slow_hot, 2.74 dB over the specification's 10 dB,
 so the wiring leaves the 2 dB of gain margin that the architecture asks.
+
+Behavioural model
+-----------------
+
+``model/biora.va`` is a two-port with 50 ohm at both ports and three blocks
+in cascade, as the amplifier has them: the input block (from the source's emf
+through the ladder and the pair to X1), stage 2 (X1 to X2) and the buffer (X2
+into the 50 ohm load). Each block is a gain, three second-order sections
+built from internal nodes and ddt, and a tanh limiter whose saturation level
+is the block's largest output amplitude. A white noise source at the input
+block's input and one at stage 2's input give the noise figure. The output is
+twice the buffer's output behind 50 ohm, so a matched load sees the buffer's
+output. It holds only continuous-time constructs and is compiled by OpenVAF
+(``make model``).
+
+The model bench (``benches/fit_model.py``) fits the parameters at each corner
+from runs of the blocks alone, never from the whole amplifier's S21:
+
+* an AC run of each block on transistors, inside the whole amplifier so that
+  it carries its real load, with stage 2 and the buffer each driven by a
+  series source placed between their driver and their input. Three
+  second-order sections are fitted to each block's response from 1 to
+  20 GHz, weighted to the band and within 0.2 dB across it;
+* a transient at 6.85 GHz of each block at four amplitudes (20 to 200 mV
+  peak of the incident wave for the input block, 20 to 350 mV at the input
+  of stage 2 and of the buffer; 1 ns to settle, then ten periods). The
+  describing function of tanh is fitted to the fundamental's gain within
+  0.5 dB, about the transient's own small-signal gain. A block that
+  compresses by less than 0.5 dB over its sweep gets no limiter: at every
+  corner that is the input block;
+* noise runs from 3.1 to 10.6 GHz: the amplifier's noise at X1 sets the
+  input block's density, and the amplifier's output noise referred back to
+  stage 2's input through the fitted stage 2 and buffer, less the input
+  block's noise at X1, sets stage 2's.
+
+The fitted model then runs in ngspice from the OSDI file: AC from 0.5 to
+20 GHz, noise across the band, a single-tone sweep at 6.85 GHz for P1dB, and two tones at
+6.80 and 6.90 GHz at -45 and -35 dBm for IIP3. The same bench runs the whole
+transistor amplifier (extracted core) for S21 at 6.85 GHz and, at tt, the
+transistor two-tone deck. From run A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 at 6.85 GHz, transistors / model
+     - band minimum, transistors / model
+     - NF max, transistors / model
+     - model IIP3, P1dB
+   * - tt
+     - 14.64 / 14.68 dB
+     - 14.38 / 14.53 dB
+     - 3.77 / 3.80 dB
+     - -14.90, -23.71 dBm
+   * - slow_cold
+     - 14.85 / 14.89 dB
+     - 14.72 / 14.82 dB
+     - 3.16 / 3.31 dB
+     - -16.45, -25.21 dBm
+   * - slow_hot
+     - 13.54 / 13.56 dB
+     - 12.74 / 12.85 dB
+     - 4.70 / 4.85 dB
+     - -14.35, -23.16 dBm
+   * - fast_cold
+     - 15.15 / 15.20 dB
+     - 14.94 / 15.11 dB
+     - 2.97 / 2.93 dB
+     - -15.14, -23.94 dBm
+   * - fast_hot
+     - 14.84 / 14.86 dB
+     - 14.27 / 14.44 dB
+     - 4.16 / 4.07 dB
+     - -13.87, -22.70 dBm
+
+The model follows S21 at 6.85 GHz within 0.051 dB at every corner (the
+model_agreement row, at most 1 dB). Its band minimum lies 0.10 to 0.17 dB
+above the transistors', within the sections' fitting bound, and its noise
+figure within 0.15 dB. At tt its IIP3 of -14.90 dBm lies 1.15 dB below the
+transistors' -13.75 dBm (the model_iip3 row, at most 2 dB). The model's
+two-tone products come from the tanh limiters of stage 2 and the buffer
+alone; where the remaining 1.15 dB comes from in the transistors was not
+traced.
+
+With Cint in stage 2 ten times too small (the interstage_cap fault, run A's
+fault check) S21 at 6.85 GHz falls to between -1.23 and 0.16 dB on the
+transistors, the model fitted to the faulted blocks follows it within
+0.023 dB, and the model's band minimum falls to between -4.22 and -3.04 dB
+at the five corners, which the model_floor row catches. At tt the fault
+also moves the model's IIP3 4.77 dB from the transistors'.
+
+``make linearity`` runs the model of each corner of run A for P1dB and
+two-tone IIP3 (tones 100 MHz apart at -45 and -35 dBm) at 3.1, 6.85 and
+10.6 GHz; it took 15 s of wall time on 8 cores and is not part of CI. Across
+the band the figures move by 0.8 dB at most at a corner: P1dB runs from
+-25.2 dBm (slow_cold) to -22.2 dBm (fast_hot, 3.1 GHz) and IIP3 from -16.5 to
+-13.6 dBm. The table is in the datasheet's section on linearity.
 
 Changes from the published design
 ---------------------------------

@@ -165,16 +165,19 @@ against 5.78 mA with wcs, and 4.42 mA at ff, -40 C with wcs passives against
 floor fell to 10.66 dB, the ripple rose to 5.44 dB and the current rose by
 11.4% from 1.08 to 1.32 V.
 
-Cause: the beta multiplier's current goes as 1/R squared and the CTAT
-branch's as 1/R, and the replicas receive their difference, so rppd's 10%
-corner moves the current by about 23%. The five corners of the configuration
-pair ss with wcs passives and ff with bcs, where the two shifts partly cancel,
-so the search over those corners did not see it.
+Cause: every current of the reference is a voltage across rppd. The beta
+multiplier's unit current and MD's current both grow by 1.3 to 1.5 times from
+wcs to bcs passives, and the replicas receive their difference, so the
+input-stage current follows rppd about as 1/R: 23% for the 18% from wcs to
+bcs. The five corners of the configuration pair ss with wcs passives and ff
+with bcs, where the two shifts partly cancel, so the search over those
+corners did not see it.
 
-Fix: none in this revision. A reference whose terms both go as 1/R (a
-weak-inversion PTAT term against the CTAT term) would change the bias cell
-and the drawn core. The case is on the pending list with its figures. Every
-row of the specification holds at the crossings.
+Fix: none. Three recorded attempts (the reference reweighted, every branch
+scaled, each branch shaped against the figures) found no design that holds
+the crossings; the records are in ``doc/attempts/``. The case is on the
+pending list with its figures. Every row of the specification holds at the
+crossings.
 
 Model noise figure from a driven stage 2
 ----------------------------------------
@@ -208,3 +211,23 @@ above the amplifier's 1 dB point), and a block that compresses by less than
 for the input block at every corner, where stage 2 and the buffer set the
 compression. The faulted circuit now gives the model a band minimum of
 -4.1 dB at slow_hot, which the model_floor row catches.
+
+Compression measured against the AC gain
+----------------------------------------
+
+In the first release run with the model, the faulted stage 2 missed the tanh
+fit by 0.53 dB at slow_cold, so the interstage-cap fault gave no model figure
+there.
+
+Cause: the describing function was fitted about the AC gain at 6.85 GHz,
+while the transient's fundamental at the smallest drive can differ from it.
+In the faulted stage 2 at slow_cold it gave 0.52 dB of gain against 0.73 dB
+from AC (in the design the two agree to 0.01 dB), and that offset was read
+as compression. Why the faulted stage's transient and AC gains differ was
+not traced.
+
+Fix: the tanh is fitted about the transient's own small-signal gain, and
+its saturation level is then scaled by the ratio of the AC gain to that
+gain, so that the model's small-signal gain stays the AC fit's. The release
+run caught the fault at all five corners (model band minimum -4.22 to
+-3.04 dB).

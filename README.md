@@ -39,18 +39,17 @@ is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 ## Results
 
 The figures below come from the final CI run, `.ci/run` on a clean clone on
-2026-12-24 with an empty HOME, which took 9 min 48 s of wall time on 8 cores
-in all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with 367 s
-for the rows and 80 s for the faults (both planted faults caught), and its
-`signoff run signoff/core.toml` ended SIGNOFF PASS in about 55 s (DRC clean,
-LVS matched, the layout fault caught). A run of `signoff run
-signoff/biora.toml` alone on the same sources took 6 min 40 s of wall time
-and gave the same figures. In every bench of the whole amplifier the core
-(input stage and bias) is the extracted netlist of its layout (capacitance
-only), and stage 2, the buffer and the coils are schematic; signoff's
-values.csv labels every figure "schematic" for that reason. No figure is from
-a model, since none exists yet. Worst is the worst value over the five
-corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row applies.
+2026-12-24 with an empty HOME, which took CI_WALL of wall time on 8 cores in
+all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with CI_SPEC
+for the rows and CI_FAULTS for the faults (all three planted faults caught),
+and its `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC clean, LVS
+matched, the layout fault caught). In every bench of the whole amplifier the
+core (input stage and bias) is the extracted netlist of its layout
+(capacitance only), and stage 2, the buffer and the coils are schematic;
+signoff's values.csv labels every figure "schematic" for that reason. Rows
+marked model are read from the Verilog-A model fitted at that corner by the
+model bench. Worst is the worst value over the five corners (tt, slow_cold,
+slow_hot, fast_cold, fast_hot) where the row applies.
 
 | row | limit | worst | at | netlist | status |
 |---|---|---|---|---|---|
@@ -66,35 +65,59 @@ corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row applies.
 | input-stage current, sigma over mean, 30 samples | at most 5% | 2.45% | tt | extracted core | met |
 | supply power at 1.2 V, 27 C | at most 24 mW | 16.62 mW | tt | extracted core | met |
 | noise figure at 6.85 GHz (stretch) | at most 4 dB | 2.86 dB | tt | extracted core | met |
-| model against transistors, S21 at 6.85 GHz | at most 1 dB | | | | pending, no model yet |
-| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | | | | not measured, no model yet |
+| model against transistors, S21 at 6.85 GHz | at most 1 dB | 0.051 dB | fast_cold | model and extracted core | met |
+| IIP3 at 6.85 GHz (stretch) | at least -10 dBm | -16.45 dBm | slow_cold | model | missed |
 | S21 band minimum (own row) | at least 12 dB | 12.74 dB | slow_hot | extracted core | met |
 | S21 band maximum (own row) | at most 20 dB | 17.07 dB | fast_cold | extracted core | met |
 | S21 ripple in the band (own row) | at most 3 dB | 2.19 dB | fast_hot | extracted core | met |
 | S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -12.17 dB | slow_cold | extracted core | met |
 | supply power at every corner (own row) | at most 24 mW | 22.09 mW | fast_hot | extracted core | met |
 | input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.95% | slow_hot | extracted core | met |
-| least Vds of the stacked devices (own row) | at least 0.40 V | 0.250 V | slow_cold | extracted core | unmet, pending |
+| least Vds of the stacked devices (own row) | at least 0.40 V | 0.250 V | slow_cold | extracted core | unmet, out of reach |
 | largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.256 V | slow_hot | extracted core | met |
 | two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.75 dBm | tt | extracted core | missed |
 | group delay variation, tt (own stretch row) | at most 30 ps | 38.1 ps | tt | extracted core | missed |
+| S21 band minimum of the model (own row) | at least 12 dB | 12.85 dB | slow_hot | model | met |
+| model IIP3 against the transistors' (own row) | within 2 dB | 1.15 dB | tt | model and extracted core | met |
 
 The core's own configuration gives 5.65 to 6.38 mA of input-stage current
 over the five corners (row 5 to 7 mA), a largest tie distance of 10.3 um
 (LU.b, at most 20 um) and no wide-metal spacing violation, on 28869 um2 of
 core with 1372 fF of wiring.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI
-prints. Runs outside CI are in the design note: `make mismatch300` gave a
-sigma over mean of 2.63% over 300 samples, and `make crossings` found every
-row of the specification held at the crossings of the ranges, while the
-project's gain-floor, ripple and supply rows miss where the passives' corner
-crosses the process's (listed as passive_crossings).
+`signoff run --release signoff/biora.toml` was run once on these sources
+(2026-12-24, 7 min 40 s of wall time on 8 cores) and ended SIGNOFF OPEN:
+21 of 22 rows passed, and the one open row is stack_headroom, recorded as out
+of reach with its three attempts. Its fault check caught all three planted
+faults, the interstage-cap fault at all five corners (the model's band
+minimum fell to -4.22 to -3.04 dB). The datasheet's table and plots come from
+that run (`make datasheet`), and so do the model's P1dB and IIP3 at 3.1, 6.85
+and 10.6 GHz (`make linearity`, in the datasheet).
+
+`signoff/pending`, which CI prints, holds:
+
+- `biora:spec:stack_headroom`: 0.25 V at slow_cold (M2a and M1n) against
+  0.40 V, out of reach after three recorded attempts
+  (`doc/attempts/stack_headroom_*.rst`). Every row of the specification
+  holds at both slow corners.
+- `passive_crossings`: outside CI, at the crossings of process and passives
+  (`make crossings`), the project's rows miss: S21's floor 10.66 dB (ss, bcs,
+  85 C) and 11.94 dB (ff, wcs, 85 C) against 12 dB, the ripple 5.44 dB and
+  the supply change 11.4% (ss, bcs, 85 C). The reference's current follows
+  rppd about as 1/R, and three recorded attempts
+  (`doc/attempts/passive_crossings_*.rst`) found no design that holds them.
+  Every row of the specification holds there.
+- `notch`: the switchable 5 GHz interstage notch is later work.
+
+Runs outside CI are in the design note: `make mismatch300` gave a sigma over
+mean of 2.63% over 300 samples, and `make crossings` found every row of the
+specification held at the crossings of the ranges.
 
 ## Commands
 
-Build everything (the Python environment, the netlists of the schematics and
-the core's GDS) and run the main job, the sparam and noise benches at tt:
+Build everything (the Python environment, the netlists of the schematics,
+the core's GDS and the model's OSDI file) and run the main job, the sparam
+and noise benches at tt:
 
     make main
 
@@ -154,4 +177,4 @@ matplotlib, pillow, klayout and pytest in `.venv`.
 | `runs/` | the crossing corners, run by `make crossings` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
 | `doc/datasheet.py`, `doc/datasheet.rst` | the datasheet and the script that writes its table, plots and Touchstone files |
-| `doc/` | design note, design review, design failures, the records of the attempts on out-of-reach rows (`doc/attempts/`) and the layout picture |
+| `doc/` | design note, datasheet, design review, design failures, the records of the attempts on out-of-reach rows (`doc/attempts/`) and the layout picture |
