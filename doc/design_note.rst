@@ -12,7 +12,7 @@ with no amplifier in the bias path.
 Unless a figure names another run, it comes from ``signoff run --release
 signoff/biora.toml`` on the sources of this revision (run A, 2026-12-24,
 SIGNOFF OPEN with stack_headroom its one open row, recorded as out of reach;
-7 min 40 s wall on 8 cores). In that run the core (input stage and bias) is
+8 min 23 s wall on 8 cores). In that run the core (input stage and bias) is
 its layout's extracted netlist (capacitance only), while stage 2, the buffer
 and the coils are schematic. Figures marked schematic come from ``signoff sim
 signoff/biora.toml BENCH --corner CORNER --schematic``, which simulates the

@@ -148,7 +148,9 @@ design note, each with the run that made it.
        with an rppd across it) that is subtracted at each replica, so the
        input-stage current stays within about 10% of typical at every corner.
      - s21_floor, s21_ceiling and power_corners rows at every corner, with the
-       s21 row
+       s21 row; ``make crossings`` outside CI, where the project's rows miss
+       with ss against bcs passives and ff against wcs (passive_crossings,
+       pending after three recorded attempts)
    * - 10
      - S21 fell from 24.3 dB at 4 GHz to 18.6 dB at 10.6 GHz at tt, and the
        group delay ran from 79 to 180 ps.
@@ -188,7 +190,8 @@ design note, each with the run that made it.
      - No fix that keeps the gain window. The shaped reference holds the
        current near typical at the slow corners, and the stacks stay short of
        the project's 0.40 V bar, which stays on the pending list.
-     - stack_headroom row (pending) and stack_vdsat row at every corner, S21
+     - stack_headroom row (out of reach after three recorded attempts) and
+       stack_vdsat row at every corner, S21
        at both slow corners
    * - 16
      - The replica mirrors left saturation at slow_cold, so the input current

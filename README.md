@@ -86,7 +86,7 @@ over the five corners (row 5 to 7 mA), a largest tie distance of 10.3 um
 core with 1372 fF of wiring.
 
 `signoff run --release signoff/biora.toml` was run once on these sources
-(2026-12-24, 7 min 40 s of wall time on 8 cores) and ended SIGNOFF OPEN:
+(2026-12-24, 8 min 23 s of wall time on 8 cores) and ended SIGNOFF OPEN:
 21 of 22 rows passed, and the one open row is stack_headroom, recorded as out
 of reach with its three attempts. Its fault check caught all three planted
 faults, the interstage-cap fault at all five corners (the model's band
