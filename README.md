@@ -39,11 +39,12 @@ is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 ## Results
 
 The figures below come from the final CI run, `.ci/run` on a clean clone on
-2026-12-24 with an empty HOME, which took CI_WALL of wall time on 8 cores in
-all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with CI_SPEC
-for the rows and CI_FAULTS for the faults (all three planted faults caught),
+2026-12-24 with an empty HOME, which took 10 min 13 s of wall time on 8 cores in
+all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with 284 s
+for the rows and 222 s for the faults (all three planted faults caught),
 and its `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC clean, LVS
-matched, the layout fault caught). In every bench of the whole amplifier the
+matched, the layout fault caught). Its values.csv is identical to that of the
+release run below. In every bench of the whole amplifier the
 core (input stage and bias) is the extracted netlist of its layout
 (capacitance only), and stage 2, the buffer and the coils are schematic;
 signoff's values.csv labels every figure "schematic" for that reason. Rows
