@@ -266,7 +266,7 @@ def model_runs(folder, card):
     amplitudes = re.findall(r"sin\(0 (\S+) 6\.8g\)|\[ 0 (\S+) 6\.8g \]", deck)
     if len(set(windows)) != 1 or len(amplitudes) != 2:
         raise ModelError(f"{TWOTONE_DECK}: expected two equal tran lines and two tone amplitudes")
-    powers = [10 * np.log10(spice_number(a or b) ** 2 / (8 * 50) / 1e-3) for a, b in amplitudes]
+    powers = [fit.matched_input_dbm(spice_number(a or b) / 2) for a, b in amplitudes]
     iip3 = model_twotone(folder / "twotone", card, twotone.TONES, powers, windows[0])
     return iip3, one_db_point(folder / "tone", card, CENTRE)
 

@@ -10,6 +10,7 @@ import numpy as np
 
 from rfmeasure.band import band_mask
 from rfmeasure.files import MeasureError, read_wrdata
+from rfmeasure.twotone import dbm
 
 SIGNAL_BAND = (3.1e9, 10.6e9)
 CENTRE = 6.85e9
@@ -314,7 +315,7 @@ def tanh_iip3(gain, saturation):
 
 def matched_input_dbm(amplitude, resistance=SOURCE_RESISTANCE):
     """Available power of a source whose matched port sees this peak amplitude, half its EMF."""
-    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+    return float(dbm(amplitude, resistance))
 
 
 # noise
