@@ -258,8 +258,8 @@ Gain, match and noise over the corners
      - 1.784
 
 K stays above 14 from 0.5 to 30 GHz at every corner. The group delay at tt
-runs from 86 to 162 ps (schematic), half a span of 38 ps, which misses the
-30 ps stretch target. The search traded it against the gain floor at
+runs from 86.9 to 163.1 ps (run A, extracted core), half a span of 38.1 ps,
+which misses the 30 ps stretch target. The search traded it against the gain floor at
 slow_hot.
 
 Linearity
