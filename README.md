@@ -109,6 +109,10 @@ and 10.6 GHz (`make linearity`, in the datasheet).
   (`doc/attempts/passive_crossings_*.rst`) found no design that holds them.
   Every row of the specification holds there.
 - `notch`: the switchable 5 GHz interstage notch is later work.
+- `stretch_iip3` and `stretch_group_delay`: the missed stretch targets, IIP3
+  at 6.85 GHz (model -16.45 dBm at slow_cold, transistors -13.75 dBm at tt,
+  against -10 dBm) and the group delay's half span at tt (38.1 ps against
+  30 ps), with their reasons.
 
 Runs outside CI are in the design note: `make mismatch300` gave a sigma over
 mean of 2.63% over 300 samples, and `make crossings` found every row of the
