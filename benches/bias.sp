@@ -1,7 +1,7 @@
 biora bias point, power, stack voltages and supply rejection of the input-stage current
 .include spice/biora.spice
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 ren vdd en 1k

@@ -4,7 +4,7 @@ biora core input-stage current with its source coils
 .include spice/biora.spice
 
 * pad and gate joined as in biora, the shunt coil takes both to vss at dc
-xdut pad pad srcn srcp x1 vbn2 vbt en vdd 0 core
+xdut pad pad srcn srcp x1 vbn2 vbt en vdd 0 0 core
 xlp pad 0 coil l={l_shunt}
 xls srcn 0 coil l={l_source_n}
 xlsp srcp vdd coil l={l_source_p}

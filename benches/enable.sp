@@ -1,7 +1,7 @@
 biora bias settling after enable rises
 .include spice/biora.spice
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 
 * supply ramps from 0 v with en low, en rises at 1 us through 1 kohm
 vdd vdd 0 pwl(0 0 0.5u {vdd})

@@ -69,7 +69,7 @@ def transistor_deck(header, netlist, top, input_ac, body):
 .include {netlist}
 .include {top}
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 vdd vdd 0 {{vdd}}
 ven enable 0 {{vdd}}
 ren enable en 1k

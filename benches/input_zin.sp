@@ -2,7 +2,7 @@ input stage alone, impedance into the series branch
 .include spice/biora.spice
 
 * core with its source coils, x1 loaded by stage 2 and the buffer
-xcore 0 gate srcn srcp x1 vbn2 vbt vdd vdd 0 core
+xcore 0 gate srcn srcp x1 vbn2 vbt vdd vdd 0 0 core
 xls srcn 0 coil l={l_source_n}
 xlsp srcp vdd coil l={l_source_p}
 xstage2 x1 x2 vbn2 vdd 0 stage2

@@ -1,7 +1,7 @@
 biora s-parameters, port 1 then port 2 driven
 .include spice/biora.spice
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}

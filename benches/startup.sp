@@ -1,7 +1,7 @@
 biora bias start-up after a 10 us supply ramp
 .include spice/biora.spice
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 
 * supply ramps from 0 v, en follows it through 1 kohm
 vdd vdd 0 pwl(0 0 10u {vdd})

@@ -1,7 +1,7 @@
 biora two-tone intermodulation, 6.80 and 6.90 GHz tones
 .include spice/biora.spice
 
-xdut port1 port2 en vdd 0 biora
+xdut port1 port2 en vdd 0 vdd 0 biora
 
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}

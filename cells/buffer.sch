@@ -67,11 +67,12 @@ b=0
 m=1
 value=40k
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MF[1:4]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 360 0 0 {name=MF[1:4]
 l=0.13u
 w=34u
 ng=17
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }

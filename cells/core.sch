@@ -29,6 +29,8 @@ N 600 560 680 560 {lab=VBN1}
 N 840 520 1080 520 {lab=VBN2}
 N 840 560 1080 560 {lab=VBT}
 N 840 600 1080 600 {lab=EN}
+N 390 440 390 480 {lab=VSSI}
+N 80 480 390 480 {lab=VSSI}
 C {ipin.sym} 80 340 0 0 {name=p1 lab=PAD}
 C {ipin.sym} 80 380 0 0 {name=p2 lab=GATE}
 C {iopin.sym} 80 520 0 1 {name=p3 lab=SRCN}
@@ -39,6 +41,7 @@ C {opin.sym} 1080 560 0 0 {name=p7 lab=VBT}
 C {ipin.sym} 1080 600 0 1 {name=p8 lab=EN}
 C {iopin.sym} 80 80 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 80 760 0 1 {name=p10 lab=VSS}
+C {iopin.sym} 80 480 0 1 {name=p12 lab=VSSI}
 C {lab_wire.sym} 600 470 0 0 {name=p11 sig_type=std_logic lab=VBN1}
 C {input_stage.sym} 440 360 0 0 {name=Xinput}
 C {bias.sym} 760 560 0 0 {name=Xbias}

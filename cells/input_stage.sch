@@ -23,7 +23,7 @@ N 80 960 160 960 {lab=VSS}
 N 160 960 940 960 {lab=VSS}
 N 80 760 160 760 {lab=PAD}
 N 160 760 160 790 {lab=PAD}
-N 160 850 160 960 {lab=VSS}
+N 160 850 160 900 {lab=VSSI}
 N 80 400 520 400 {lab=GATE}
 N 520 200 520 400 {lab=GATE}
 N 520 400 520 600 {lab=GATE}
@@ -57,21 +57,24 @@ C {opin.sym} 1360 400 0 0 {name=p5 lab=X1}
 C {ipin.sym} 760 840 3 0 {name=p6 lab=VBN1}
 C {iopin.sym} 80 80 0 1 {name=p7 lab=VDD}
 C {iopin.sym} 80 960 0 1 {name=p8 lab=VSS}
+C {iopin.sym} 160 900 1 0 {name=p11 lab=VSSI}
 C {lab_wire.sym} 700 200 0 0 {name=p9 sig_type=std_logic lab=GP}
 C {lab_wire.sym} 700 600 0 0 {name=p10 sig_type=std_logic lab=GN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M1N[1:8]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 600 0 0 {name=M1N[1:8]
 l=0.13u
 w=16u
 ng=8
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M1P[1:4]
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 900 200 0 0 {name=M1P[1:4]
 l=0.13u
 w=50u
 ng=25
 m=1
+rfmode=1
 model=sg13_lv_pmos
 spiceprefix=X
 }

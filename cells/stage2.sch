@@ -136,11 +136,12 @@ b=0
 m=1
 value=40k
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 720 0 0 {name=M2A[1:4]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 720 0 0 {name=M2A[1:4]
 l=0.13u
 w=30u
 ng=15
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -170,11 +171,12 @@ b=0
 m=1
 value=40k
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 420 0 0 {name=M2B[1:4]
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 420 0 0 {name=M2B[1:4]
 l=0.13u
 w=24u
 ng=12
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }

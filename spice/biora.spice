@@ -6,19 +6,30 @@
 .param l_source_p = 0.56n
 
 * gate joins the pad directly: the ladder needs no series gate coil
-.subckt biora RFIN RFOUT EN VDD VSS
-Xcore RFIN RFIN SRCN SRCP X1 VBN2 VBT EN VDD VSS core
+* the input stage returns through its own pads, vddi and vssi
+.subckt biora RFIN RFOUT EN VDD VSS VDDI VSSI
+Xcore RFIN RFIN SRCN SRCP X1 VBN2 VBT EN VDD VSS VSSI core
 Xstage2 X1 X2 VBN2 VDD VSS stage2
 Xbuffer X2 RFOUT VBT VDD VSS buffer
 
 * input coils
-XLP RFIN VSS coil l={l_shunt}
-XLS SRCN VSS coil l={l_source_n}
-XLSP SRCP VDD coil l={l_source_p}
+XLP RFIN VSSI coil l={l_shunt}
+XLS SRCN VSSI coil l={l_source_n}
+XLSP SRCP VDDI coil l={l_source_p}
 
-* supply decoupling at the far end of lsp, so srcp has no capacitor to ground
-XCD1 VDD VSS cap_cmim w=60u l=60u m=1
-XCD2 VDD VSS cap_cmim w=60u l=60u m=1
-XCD3 VDD VSS cap_cmim w=60u l=60u m=1
-XCD4 VDD VSS cap_cmim w=60u l=60u m=1
+* supply decoupling, each mim damped by its own rppd against the bond wire
+XCD1 VDD DD1 cap_cmim w=60u l=60u m=1
+XRD1 DD1 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XCD2 VDD DD2 cap_cmim w=60u l=60u m=1
+XRD2 DD2 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XCD3 VDD DD3 cap_cmim w=60u l=60u m=1
+XRD3 DD3 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XCD4 VDD DD4 cap_cmim w=60u l=60u m=1
+XRD4 DD4 VSS VSS rppd w=20u l=0.5u m=1 b=0
+
+* decoupling at the far end of lsp, so srcp has no capacitor to ground
+XCI1 VDDI DI1 cap_cmim w=60u l=60u m=1
+XRI1 DI1 VSSI VSS rppd w=20u l=0.5u m=1 b=0
+XCI2 VDDI DI2 cap_cmim w=60u l=60u m=1
+XRI2 DI2 VSSI VSS rppd w=20u l=0.5u m=1 b=0
 .ends biora
