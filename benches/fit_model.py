@@ -69,7 +69,14 @@ def transistor_deck(header, netlist, top, input_ac, body):
 .include {netlist}
 .include {top}
 
-xdut port1 port2 en vdd 0 vdd 0 biora
+xdut port1 port2 en pad_vdd pad_vss pad_vddi pad_vssi biora
+
+* bond wire and pad on every supply and ground pin
+xwire_vdd pad_vdd vdd package l={{l_supply_wire}} r={{r_supply_wire}}
+xwire_vddi pad_vddi vdd package l={{l_supply_wire}} r={{r_supply_wire}}
+xwire_vss pad_vss 0 package l={{l_ground_wire}} r={{r_ground_wire}}
+xwire_vssi pad_vssi 0 package l={{l_ground_wire}} r={{r_ground_wire}}
+
 vdd vdd 0 {{vdd}}
 ven enable 0 {{vdd}}
 ren enable en 1k

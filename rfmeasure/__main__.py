@@ -27,6 +27,9 @@ def parse(argv):
 
     twotone = commands.add_parser("twotone", help="two-tone third-order intercept")
     twotone.add_argument("--dir", help="data folder (default: $SIGNOFF_DIR)")
+
+    stability = commands.add_parser("stability", help="least K and mu over the bond-wire cases")
+    stability.add_argument("--dir", help="data folder (default: $SIGNOFF_DIR)")
     return parser.parse_args(argv)
 
 
@@ -37,12 +40,18 @@ def measure(args):
     if not os.path.isdir(directory):
         raise MeasureError(f"data folder {directory} not found")
 
+    notes = []
     if args.command == "sparam":
         from rfmeasure import sparam
         results = sparam.figures(sparam.read_network(directory))
     elif args.command == "noise":
         from rfmeasure import noise
         results = noise.figures(*noise.noise_factor(directory, args.rs))
+    elif args.command == "stability":
+        from rfmeasure import stability
+        k, mu = stability.worst(directory)
+        results = {"k_min": k.value, "mu_min": mu.value}
+        notes = [k.describe("K"), mu.describe("mu")]
     else:
         from rfmeasure import twotone
         results = twotone.figures(directory)
@@ -50,20 +59,23 @@ def measure(args):
     for name, value in results.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite ({value})")
-    return results
+    return results, notes
 
 
 def main(argv=None):
     args = parse(argv)
     try:
-        results = measure(args)
+        results, notes = measure(args)
     except MeasureError as error:
         print(f"rfmeasure {args.command}: {error}", file=sys.stderr)
         return 1
 
-    # print nothing until every figure is known
+    # print nothing until every figure is known, and the notes without an
+    # equals sign, so that they are read and not judged
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
+    for note in notes:
+        print(note)
     return 0
 
 

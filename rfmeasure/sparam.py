@@ -18,10 +18,10 @@ STABILITY_BAND = (0.5e9, 30e9)
 MAX_PHASE_STEP = np.pi / 2
 
 
-def read_network(directory):
-    """Build the network from sparam_port1.txt and sparam_port2.txt."""
-    first = Path(directory) / "sparam_port1.txt"
-    second = Path(directory) / "sparam_port2.txt"
+def read_network(directory, prefix="sparam"):
+    """Build the network from PREFIX_port1.txt and PREFIX_port2.txt."""
+    first = Path(directory) / f"{prefix}_port1.txt"
+    second = Path(directory) / f"{prefix}_port2.txt"
     frequency, (v1_first, v2_first) = read_wrdata(first, 2)
     frequency_second, (v1_second, v2_second) = read_wrdata(second, 2)
     check_same_grid(first, frequency, second, frequency_second)

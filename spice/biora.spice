@@ -17,17 +17,21 @@ XLP RFIN VSSI coil l={l_shunt}
 XLS SRCN VSSI coil l={l_source_n}
 XLSP SRCP VDDI coil l={l_source_p}
 
-* supply decoupling, each mim damped by its own rppd against the bond wire
+* supply decoupling, each mim damped by its own rppd against the bond wire.
+* 30 ohm a mim gives 7.5 ohm on 21.6 pf, the characteristic impedance of the
+* 1 nh supply and 0.2 nh ground wires, so that loop has a q near 1.
 XCD1 VDD DD1 cap_cmim w=60u l=60u m=1
-XRD1 DD1 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XRD1 DD1 VSS VSS rppd w=10u l=0.88u m=1 b=0
 XCD2 VDD DD2 cap_cmim w=60u l=60u m=1
-XRD2 DD2 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XRD2 DD2 VSS VSS rppd w=10u l=0.88u m=1 b=0
 XCD3 VDD DD3 cap_cmim w=60u l=60u m=1
-XRD3 DD3 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XRD3 DD3 VSS VSS rppd w=10u l=0.88u m=1 b=0
 XCD4 VDD DD4 cap_cmim w=60u l=60u m=1
-XRD4 DD4 VSS VSS rppd w=20u l=0.5u m=1 b=0
+XRD4 DD4 VSS VSS rppd w=10u l=0.88u m=1 b=0
 
-* decoupling at the far end of lsp, so srcp has no capacitor to ground
+* decoupling at the far end of lsp, so srcp has no capacitor to ground.
+* m1p's signal current returns through it, so its damping stays at 10 ohm a
+* mim, since more lowered the band floor and raised no k.
 XCI1 VDDI DI1 cap_cmim w=60u l=60u m=1
 XRI1 DI1 VSSI VSS rppd w=20u l=0.5u m=1 b=0
 XCI2 VDDI DI2 cap_cmim w=60u l=60u m=1

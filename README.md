@@ -174,10 +174,11 @@ matplotlib, pillow, klayout and pytest in `.venv`.
 | `layout/plot.py` | the picture of the layout in `doc/` |
 | `spice/biora.spice` | top level, with the input coils and the supply decoupling |
 | `spice/coil.spice` | coil model, Q of 8 at 6.85 GHz |
+| `spice/package.spice` | bond wire and pad of one pin, on every supply and ground pin of the whole-amplifier benches |
 | `benches/` | ngspice decks of the sign-off rows and the design runs, the headroom command, the model bench (`fit_model.py`) and the linearity runs of the model |
 | `model/biora.va`, `mk/model.mk` | behavioural Verilog-A model of the amplifier and its OSDI build |
 | `model/fit.py` | fits of the model's filter sections, limiters and noise to block runs |
-| `rfmeasure/` | S-parameters, group delay, noise figure, K, mu and two-tone IIP3 from the decks' output |
+| `rfmeasure/` | S-parameters, group delay, noise figure, K, mu (also their least over the bond-wire sweep) and two-tone IIP3 from the decks' output |
 | `signoff/` | sign-off configurations (`biora.toml` of kind models, `core.toml` of kind analog), the locked rows and the pending list |
 | `runs/` | the crossing corners, run by `make crossings` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
