@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings clean
+.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings perfinger clean
 
-all: venv netlists layout model
+all: venv netlists layout extracted model
 
 include mk/netlists.mk
 include mk/layout.mk
@@ -63,6 +63,20 @@ crossings: all
 				>> build/crossings.log 2>&1 || status=1; \
 		done; \
 	done; cat build/crossings.log; exit $$status
+
+# s-parameters and noise with signoff's own netlist of the core (one device
+# per finger, no well junction) in place of the project's, the second bound
+# of the extracted core, too long for ci
+perfinger_corners := tt slow_cold slow_hot fast_cold fast_hot
+
+perfinger: all
+	@mkdir -p build; rm -f build/perfinger.log
+	@status=0; for corner in $(perfinger_corners); do \
+		for bench in sparam noise; do \
+			$(SIGNOFF) sim runs/perfinger.toml $$bench --corner $$corner -D core_netlist= \
+				>> build/perfinger.log 2>&1 || status=1; \
+		done; \
+	done; cat build/perfinger.log; exit $$status
 
 clean: clean-netlists
 	rm -rf build

@@ -13,28 +13,28 @@ if os.path.exists(output):
 
 input_nmos = """
     dummy nmos 4u 0.13u 2 VSS VSS VSS
-    M1N1 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N2 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N3 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N4 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N1 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N2 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N3 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N4 rfnmos 16u 0.13u 8 X1 GN SRCN
     MR1[1] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[2] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[3] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MRC nmos 6u 0.13u 3 cdrain VBN1 csrc
     MR1[4] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[5] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    M1N5 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N6 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N7 nmos 16u 0.13u 8 X1 GN SRCN
-    M1N8 nmos 16u 0.13u 8 X1 GN SRCN
+    M1N5 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N6 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N7 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N8 rfnmos 16u 0.13u 8 X1 GN SRCN
     dummy nmos 4u 0.13u 2 VSS VSS VSS
 """
 
 input_pmos = """
-    M1P1 pmos 50u 0.13u 25 X1 GP SRCP
-    M1P2 pmos 50u 0.13u 25 X1 GP SRCP
-    M1P3 pmos 50u 0.13u 25 X1 GP SRCP
-    M1P4 pmos 50u 0.13u 25 X1 GP SRCP
+    M1P1 rfpmos 50u 0.13u 25 X1 GP SRCP
+    M1P2 rfpmos 50u 0.13u 25 X1 GP SRCP
+    M1P3 rfpmos 50u 0.13u 25 X1 GP SRCP
+    M1P4 rfpmos 50u 0.13u 25 X1 GP SRCP
 """
 
 replica_pmos = """
@@ -311,6 +311,97 @@ class Device:
         return metal
 
 
+class RadioDevice:
+    """kit RF transistor, its guard ring's corner at (x, y)
+    The PCell closes a gate ring and a guard ring of metal1 around the
+    fingers, so stripes and gate leave on metal2 over both rings."""
+
+    def __init__(self, line, x, y, rotation=90):
+        name, kind, w, l, ng, self.drain, self.gate, self.source = line.split()
+        self.kind = kind
+        params = {"w": w, "l": l, "ng": ng}
+        declaration = library.layout().pcell_declaration(kind)
+        guard = extent(layout.cell(layout.add_pcell_variant(library, declaration.id(), params)), "Activ",
+                       pya.DCplxTrans(1, rotation, False, 0, 0))
+        cell, self.transform = pcell(kind, x - guard.left, y - guard.bottom, rotation, **params)
+        self.check(name, cell, float(w[:-1]), float(l[:-1]), int(ng))
+
+        # the PCell's own frame: fingers across, stripes stacked upwards
+        active = sorted(shapes_of(cell, "Activ"), key=lambda b: b.area())
+        channel, ring = active[0], active[-1]
+        gate_ring = next(b for b in shapes_of(cell, "Metal1") if b & channel == channel)
+        self.stripe_boxes = [self.place(b) for b in sorted(shapes_of(cell, "Metal2"), key=lambda b: b.bottom)]
+        self.gate_bars = [self.place(pya.DBox(gate_ring.left, gate_ring.bottom, gate_ring.right, gate_ring.bottom + 0.3)),
+                          self.place(pya.DBox(gate_ring.left, gate_ring.top - 0.3, gate_ring.right, gate_ring.top)),
+                          self.place(pya.DBox(gate_ring.left, gate_ring.bottom, gate_ring.left + 0.3, gate_ring.top)),
+                          self.place(pya.DBox(gate_ring.right - 0.3, gate_ring.bottom, gate_ring.right, gate_ring.top))]
+        self.guard_bars = [self.place(pya.DBox(ring.left, ring.bottom, ring.right, ring.bottom + 0.32)),
+                           self.place(pya.DBox(ring.left, ring.top - 0.32, ring.right, ring.top)),
+                           self.place(pya.DBox(ring.left, ring.bottom, ring.left + 0.32, ring.top)),
+                           self.place(pya.DBox(ring.right - 0.32, ring.bottom, ring.right, ring.top))]
+        self.channel = self.place(channel)
+        placed = self.place(ring)
+        self.left, self.right, self.bottom, self.top = placed.left, placed.right, placed.bottom, placed.top
+
+    def place(self, box):
+        return box.transformed(self.transform)
+
+    @staticmethod
+    def check(name, cell, w, l, ng):
+        """the drawn fingers against the device list"""
+        active = sorted(shapes_of(cell, "Activ"), key=lambda b: b.area())
+        channel = active[0]
+        fingers = [b for b in shapes_of(cell, "GatPoly") if abs(b.height() - l) < 1e-3]
+        width = [round(min(b.right, channel.right) - max(b.left, channel.left), 3) for b in fingers]
+        if len(fingers) != ng or any(abs(each * ng - w) > 1e-3 for each in width):
+            raise RuntimeError(f"{name}: {len(fingers)} fingers of {width} um for w={w}u ng={ng}")
+        stripes = sorted(shapes_of(cell, "Metal2"), key=lambda b: b.bottom)
+        if len(stripes) != ng + 1:
+            raise RuntimeError(f"{name}: {len(stripes)} metal2 stripes for ng={ng}")
+        contacts, vias = shapes_of(cell, "Cont"), shapes_of(cell, "Via1")
+        for stripe in stripes:
+            for cuts in (contacts, vias):
+                if not any(stripe.contains(c.center()) for c in cuts):
+                    raise RuntimeError(f"{name}: a source or drain stripe without contacts or vias")
+
+    def net(self, stripe):
+        return self.source if stripe % 2 == 0 else self.drain
+
+    def strap(self):
+        return [self.left, self.top, self.right, self.top]
+
+    def wire(self, row):
+        """stripes down to the row's tracks, gate up to its track, guard ring to the supply"""
+        for i, stripe in enumerate(self.stripe_boxes):
+            x = stripe.center().x
+            track = row.tracks["below", self.net(i)]
+            check_path(row, "below", self.net(i), "Metal2")
+            row.ends.setdefault(("below", self.net(i)), []).append(x)
+            band = min(track[3] - track[1], 0.77)
+            box("Metal2", stripe.left, track[3] - band, stripe.right, stripe.bottom + 0.1)
+            if row.layers["below", self.net(i)] != "Metal2":
+                stack(x - 0.105, track[3] - band, x + 0.105, track[3], "Metal2", row.layers["below", self.net(i)], 0.01)
+
+        bar = max(self.gate_bars, key=lambda b: b.center().y)
+        track = row.tracks["above", self.gate]
+        check_path(row, "above", self.gate, "Metal2")
+        array("Via1", bar.left + 0.3, bar.bottom, bar.right - 0.3, bar.top, 0.19, 0.29, 0.055)
+        box("Metal2", bar.left + 0.3, bar.bottom + 0.05, bar.right - 0.3, track[1] + min(track[3] - track[1], 0.77))
+        row.ends.setdefault(("above", self.gate), []).extend([bar.left + 0.6, bar.right - 0.6])
+
+        for side in sorted(self.guard_bars, key=lambda b: b.height())[-2:]:
+            row.drop(row.supply, side.center().x, side.bottom + 0.1)
+
+
+def check_path(row, side, net, layer):
+    """stops a line on layer to net's track that would cross another track on that layer"""
+    own = row.tracks[side, net]
+    for (other_side, other), track in row.tracks.items():
+        between = track[1] > own[3] if side == "below" else track[3] < own[1]
+        if other_side == side and other != net and between and row.layers[other_side, other] == layer:
+            raise RuntimeError(f"a {layer} line to {net} would cross the track of {other}")
+
+
 def plan(text, supply, wide):
     """tracks below for sources and drains, the supply last, and above for gates"""
     below, above = [], []
@@ -341,9 +432,9 @@ class Row:
         y = align.devices[0].bottom if align else base + bank(below)
         self.devices = []
         for line in text.strip().splitlines():
-            self.devices.append(Device(line, x, y))
+            self.devices.append((RadioDevice if line.split()[1].startswith("rf") else Device)(line, x, y))
             x = self.devices[-1].right + gap
-        self.kind = self.devices[0].kind
+        self.kind = self.devices[0].kind.removeprefix("rf")
         self.left, self.right = self.devices[0].left, self.devices[-1].right
         self.supply, self.tap_width = supply, below[-1][1]
         self.tracks, self.layers, self.ends = {}, {}, {}
@@ -364,6 +455,9 @@ class Row:
         self.top = edge - 0.4 if above else edge - 0.45
 
         for device in self.devices:
+            if isinstance(device, RadioDevice):
+                device.wire(self)
+                continue
             for i, (left, right) in enumerate(device.stripes):
                 self.drop(device.net(i), (left + right) / 2, device.bottom)
             if ("above", device.gate) in self.tracks:
@@ -389,8 +483,8 @@ class Row:
         box("Metal1", x - 0.08, y, x + 0.08, landing[0] if track[1] < y else landing[1])
         stack(x - 0.105, landing[0], x + 0.105, landing[1], "Metal1", self.layers[side, net], 0.01)
 
-    def finish(self, reach=None):
-        """tracks to their last connection or reach, and the tap"""
+    def stretch(self, reach=None):
+        """tracks to their last connection or reach"""
         reach = reach or {}
         for key, track in self.tracks.items():
             xs = self.ends.get(key, []) + list(reach.get(key[1], ()))
@@ -399,6 +493,9 @@ class Row:
             track[0], track[2] = min(xs) - 0.3, max(xs) + 0.3
             box(self.layers[key], *track)
 
+    def finish(self, reach=None):
+        """tracks, and the tap"""
+        self.stretch(reach)
         t = self.tracks["below", self.supply]
         tap = "ptap1" if self.kind == "nmos" else "ntap1"
         cell, transform = pcell(tap, self.left, t[1], w=f"{self.right - self.left:.3f}u", l=f"{self.tap_width:.3f}u")
@@ -406,6 +503,64 @@ class Row:
         array("Via1", metal.left, t[1], metal.right, t[3], 0.19, 0.29, 0.05)
         if self.kind == "pmos":
             box("NWell", self.left - 0.6, t[1] - 0.6, self.right + 0.6, max(d.top for d in self.devices) + 0.31)
+
+
+class Bank(Row):
+    """RF units side by side in one n-well, neighbours sharing a guard ring bar
+    Two metal3 lines over each unit take its sources to the source track
+    under the well and its drains across that to the drain track, which lies
+    level with the drain track of the row to the left."""
+
+    def __init__(self, text, x, level, width=2.0):
+        lines = text.strip().splitlines()
+        drain, gate, source = lines[0].split()[5:]
+        if any(line.split()[5:] != [drain, gate, source] for line in lines):
+            raise RuntimeError("the units of a bank share drain, gate and source")
+        self.supply = None
+        sources = [level[3] + 0.4, level[3] + 0.4 + width]
+        self.tracks = {("below", drain): [None, level[1], None, level[3]], ("below", source): [None, sources[0], None, sources[1]]}
+        self.layers = {("below", drain): "Metal3", ("below", source): "Metal2", ("above", gate): "Metal2"}
+        self.ends = {("below", drain): [x]}
+
+        base = sources[1] + 0.3
+        self.devices = []
+        for line in lines:
+            self.devices.append(RadioDevice(line, x, base, rotation=0))
+            x = self.devices[-1].right - 0.32
+        self.left, self.right = self.devices[0].left, self.devices[-1].right
+        self.bottom = level[1]
+        above = [self.devices[0].top + 0.45, self.devices[0].top + 0.85]
+        self.tracks["above", gate] = [None, above[0], None, above[1]]
+        self.top = above[1]
+
+        # guard ring to the source track
+        array("Via1", self.left, base, self.right, base + 0.32, 0.19, 0.29, 0.065)
+        box("Metal2", self.left, sources[1] - 0.1, self.right, base + 0.32)
+
+        for unit in self.devices:
+            middle = unit.channel.center().x
+            columns = {source: (unit.channel.left + 0.05, middle - 0.12), drain: (middle + 0.12, unit.channel.right - 0.05)}
+            highest = {}
+            for i, stripe in enumerate(unit.stripe_boxes):
+                left, right = columns[unit.net(i)]
+                array("Via2", left, stripe.bottom, right, stripe.top, 0.19, 0.22, 0.005, 0.05)
+                highest[unit.net(i)] = stripe.top
+            left, right = columns[source]
+            box("Metal3", left, sources[0], right, highest[source])
+            array("Via2", left, sources[0], right, base + 0.32, 0.19, 0.29, 0.05)
+            self.ends.setdefault(("below", source), []).extend([left, right])
+            left, right = columns[drain]
+            box("Metal3", left, level[1], right, highest[drain])
+            self.ends["below", drain].extend([left, right])
+
+            bar = max(unit.gate_bars, key=lambda b: b.center().y)
+            array("Via1", bar.left + 0.3, bar.bottom, bar.right - 0.3, bar.top, 0.19, 0.29, 0.055)
+            box("Metal2", bar.left + 0.3, bar.bottom + 0.05, bar.right - 0.3, above[1])
+            self.ends.setdefault(("above", gate), []).extend([bar.left + 0.6, bar.right - 0.6])
+
+    def finish(self, reach=None):
+        """tracks only, since the PCells tie the well"""
+        self.stretch(reach)
 
 
 def rppd(x, y, size, rotation=0):
@@ -502,9 +657,9 @@ top_row = Row(mirror_top, left, middle_row.top + gap + 0.6, "VDD")
 
 # input pair and replicas
 # X1 runs on metal3, where the source lines that cross it couple less.
-rf = {"X1": (2.0, "Metal3"), "SRCN": (2.0, "Metal2"), "SRCP": (2.0,)}
+rf = {"X1": (2.0, "Metal3"), "SRCN": (2.0, "Metal2")}
 m1n = Row(input_nmos, left + 11.5, top_row.top + gap, "VSS", rf)
-m1p = Row(input_pmos, m1n.right + 3.5, None, "SRCP", rf, align=m1n)
+m1p = Bank(input_pmos, m1n.right + 3.5, m1n.track("X1"))
 
 # replica source resistors left of m1n
 y = m1n.devices[0].bottom + 0.61
@@ -559,13 +714,11 @@ for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
     t = row.track(net, "above")
     stack(max(t[0], plate.left), t[1], min(t[2], plate.right), t[3], "Metal2", "Metal5")
 
-# ladder shunt cap over the channel
+# ladder shunt cap over the channel, its bottom plate on a port of its own
 pad_plate, pad_top = cmim(0.6, cap_y + 30.0, cshunt)
 label("PAD", "TopMetal1", pad_top.center().x, pad_top.center().y)
-vss = spines["VSS"]
-box("Metal5", vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom)
-stack(vss[0], pad_plate.bottom - 2.0, vss[2], pad_plate.bottom - 0.2, "Metal3", "Metal5")
-ends["VSS"].append(pad_plate.bottom)
+box("Metal5", pad_plate.left, pad_plate.bottom - 2.0, pad_plate.right, pad_plate.bottom)
+label("VSSI", "Metal5", pad_plate.center().x, pad_plate.bottom - 1.0)
 
 # spines
 for net, spine in spines.items():
