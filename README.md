@@ -133,9 +133,16 @@ Run the tests, which are pytest and `signoff run` on every configuration in
 
 `.ci/run` installs what the tests need and calls `make test`. Runs too long
 for CI are make targets whose results are recorded in the design note:
-`make mismatch300` (300 mismatch samples of the bias bench at tt) and
+`make mismatch300` (300 mismatch samples of the bias bench at tt),
 `make crossings` (each bench at the crossings of the ranges, from
-`runs/crossings.toml`). `make layout-plot` redraws `doc/core_layout.png`.
+`runs/crossings.toml`) and `make perfinger` (sparam and noise at every corner
+on signoff's own netlist of the core, one device per finger, from
+`runs/perfinger.toml`). `make layout-plot` redraws `doc/core_layout.png`.
+
+The core is simulated and signed off on the project's own extracted netlist,
+which `make extracted` (part of `make all`) writes to
+`build/netlists/core.extracted.spice`: Magic's netlist from `signoff extract`
+merged into one device per drawn PCell, with M1p's n-well junction on SRCP.
 
 After a sign-off run, `make linearity` runs the model fitted at each corner
 of that run for P1dB and two-tone IIP3 at 3.1, 6.85 and 10.6 GHz (printed and
@@ -170,6 +177,7 @@ matplotlib, pillow, klayout and pytest in `.venv`.
 | `cells/*.sch`, `cells/*.sym` | hand-drawn xschem schematics and symbols of the leaf cells and of `core`, with the reason for each size beside the device |
 | `mk/netlists.mk` | netlists of the schematics by xschem |
 | `layout/core.py`, `mk/layout.mk` | the core's layout script and its make rules |
+| `layout/extracted.py` | the core's netlist of one device per drawn PCell, from Magic's netlist of one device per finger |
 | `layout/rules.py` | the project's own LU.b and wide-metal spacing measure |
 | `layout/plot.py` | the picture of the layout in `doc/` |
 | `spice/biora.spice` | top level, with the input coils and the supply decoupling |
@@ -179,7 +187,7 @@ matplotlib, pillow, klayout and pytest in `.venv`.
 | `model/fit.py` | fits of the model's filter sections, limiters and noise to block runs |
 | `rfmeasure/` | S-parameters, group delay, noise figure, K, mu and two-tone IIP3 from the decks' output |
 | `signoff/` | sign-off configurations (`biora.toml` of kind models, `core.toml` of kind analog), the locked rows and the pending list |
-| `runs/` | the crossing corners, run by `make crossings` outside CI |
+| `runs/` | the crossing corners and the per-finger core, run by `make crossings` and `make perfinger` outside CI |
 | `tests/` | pytest, its cases and the planted faults |
 | `doc/datasheet.py`, `doc/datasheet.rst` | the datasheet and the script that writes its table, plots and Touchstone files |
 | `doc/` | design note, datasheet, design review, design failures, the records of the attempts on out-of-reach rows (`doc/attempts/`) and the layout picture |
