@@ -17,8 +17,12 @@ diode at dc} 775 345 0 0 0.2 0.2 {}
 T {30 kohm, 90 ns with
 the coupling cap} 775 735 0 0 0.2 0.2 {}
 T {gm near the nmos, low
-vsg for m1n headroom} 1000 185 0 0 0.2 0.2 {}
-T {unit of 8, replica matching} 1000 590 0 0 0.2 0.2 {}
+vsg for m1n headroom,
+5 um fingers, as the rf card
+adds 0.48 um of width a finger} 1000 185 0 0 0.2 0.2 {}
+T {unit of 8, replica matching,
+4 um fingers, as the rf card
+adds 0.48 um of width a finger} 1000 590 0 0 0.2 0.2 {}
 N 80 960 160 960 {lab=VSS}
 N 160 960 940 960 {lab=VSS}
 N 80 760 160 760 {lab=PAD}
@@ -63,7 +67,7 @@ C {lab_wire.sym} 700 600 0 0 {name=p10 sig_type=std_logic lab=GN}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 900 600 0 0 {name=M1N[1:8]
 l=0.13u
 w=16u
-ng=8
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -72,7 +76,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 900 200 0 0 {name=M1P[1:4]
 l=0.13u
 w=50u
-ng=25
+ng=10
 m=1
 rfmode=1
 model=sg13_lv_pmos

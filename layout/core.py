@@ -1,3 +1,4 @@
+import math
 import os
 
 import pya
@@ -13,28 +14,28 @@ if os.path.exists(output):
 
 input_nmos = """
     dummy nmos 4u 0.13u 2 VSS VSS VSS
-    M1N1 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N2 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N3 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N4 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N1 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N2 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N3 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N4 rfnmos 16u 0.13u 4 X1 GN SRCN
     MR1[1] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[2] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[3] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MRC nmos 6u 0.13u 3 cdrain VBN1 csrc
     MR1[4] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
     MR1[5] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    M1N5 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N6 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N7 rfnmos 16u 0.13u 8 X1 GN SRCN
-    M1N8 rfnmos 16u 0.13u 8 X1 GN SRCN
+    M1N5 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N6 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N7 rfnmos 16u 0.13u 4 X1 GN SRCN
+    M1N8 rfnmos 16u 0.13u 4 X1 GN SRCN
     dummy nmos 4u 0.13u 2 VSS VSS VSS
 """
 
 input_pmos = """
-    M1P1 rfpmos 50u 0.13u 25 X1 GP SRCP
-    M1P2 rfpmos 50u 0.13u 25 X1 GP SRCP
-    M1P3 rfpmos 50u 0.13u 25 X1 GP SRCP
-    M1P4 rfpmos 50u 0.13u 25 X1 GP SRCP
+    M1P1 rfpmos 50u 0.13u 10 X1 GP SRCP
+    M1P2 rfpmos 50u 0.13u 10 X1 GP SRCP
+    M1P3 rfpmos 50u 0.13u 10 X1 GP SRCP
+    M1P4 rfpmos 50u 0.13u 10 X1 GP SRCP
 """
 
 replica_pmos = """
@@ -671,16 +672,42 @@ m1n.drop("csrc", near_compensation.center().x, near_compensation.top)
 box("Metal1", left - 0.2, far.bottom, far_compensation.right, far.top)
 m1n.drop("VSS", left - 0.07, far.top)
 
-# coupling caps over the pair, their top plates joined by the gate bus
-cap_y = max(m1n.top, m1p.top) + 1.5
+# coupling caps over a vssi shield, their top plates joined by the gate bus
+# The shield takes the plates' capacitance from the substrate, which is VSS,
+# to the input's own return. VSS carries the output current through its bond
+# wire, so gate capacitance to it feeds the output back into the input.
+shield_bottom = max(m1n.top, m1p.top) + 0.8
+cap_y = shield_bottom + 2.0
 plate_n, top_n = cmim(m1n.right - 0.6 - float(ccoupling[:-1]), cap_y + 0.6, ccoupling)
 plate_p, top_p = cmim(m1p.left + 0.6, cap_y + 0.6, ccoupling)
 box("TopMetal1", top_n.right - 1.0, top_n.center().y - 5.0, top_p.left + 1.0, top_n.center().y + 5.0)
 label("GATE", "TopMetal1", (top_n.right + top_p.left) / 2, top_n.center().y)
+
+# gate tracks to the plates, a few narrow columns each
 for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
     t = row.track(net, "above")
     row.ends["above", net] += [plate.left + 0.3, plate.right - 0.3]
-    box("Metal5", plate.left, t[1], plate.right, plate.bottom + 0.1)
+    for x in (plate.left + 2.0, plate.center().x, plate.right - 2.0):
+        stack(x - 1.0, t[1], x + 1.0, t[3], "Metal2", "Metal5")
+        box("Metal5", x - 1.0, t[1], x + 1.0, plate.bottom + 0.1)
+
+# ladder shunt cap above the gate bus, its bottom plate on a port of its own
+pad_plate, pad_top = cmim((plate_n.right + plate_p.left) / 2 - 1.95, plate_n.top + 4.0, cshunt)
+label("PAD", "TopMetal1", pad_top.center().x, pad_top.center().y)
+strap = [pad_plate.left, pad_plate.bottom - 2.0, pad_plate.right, pad_plate.bottom]
+box("Metal5", *strap)
+stack(*strap, "Metal2", "Metal5")
+label("VSSI", "Metal5", pad_plate.center().x, pad_plate.bottom - 1.0)
+
+# shield in strips joined at the left, since metal2 over 30 um wide needs slits
+shield = [plate_n.left - 1.5, shield_bottom, plate_p.right + 1.5, plate_n.top + 3.0]
+count = math.ceil((shield[3] - shield[1]) / 28.0)
+height = (shield[3] - shield[1] - 0.6 * (count - 1)) / count
+for i in range(count):
+    bottom = shield[1] + i * (height + 0.6)
+    box("Metal2", shield[0], bottom, shield[2], bottom + height)
+box("Metal2", shield[0], shield[1], shield[0] + 3.0, shield[3])
+box("Metal2", pad_plate.left - 3.0, shield[3], pad_plate.right + 3.0, pad_plate.top + 3.0)
 
 # gate resistors
 # Each is drawn as two series halves, so that both ends sit at the tracks.
@@ -710,15 +737,6 @@ jog(jogs["VDD"], top_row.track("VDD"), replica.track("VDD"))
 m1p.finish()
 to_spines(m1n, {"X1": (m1p.left + 1.0,), "cdrain": (jogs["cdrain"],)})
 to_spines(top_row, {"ctat": (jogs["ctat"],), "VDD": (jogs["VDD"],)})
-for row, plate, net in ((m1n, plate_n, "GN"), (m1p, plate_p, "GP")):
-    t = row.track(net, "above")
-    stack(max(t[0], plate.left), t[1], min(t[2], plate.right), t[3], "Metal2", "Metal5")
-
-# ladder shunt cap over the channel, its bottom plate on a port of its own
-pad_plate, pad_top = cmim(0.6, cap_y + 30.0, cshunt)
-label("PAD", "TopMetal1", pad_top.center().x, pad_top.center().y)
-box("Metal5", pad_plate.left, pad_plate.bottom - 2.0, pad_plate.right, pad_plate.bottom)
-label("VSSI", "Metal5", pad_plate.center().x, pad_plate.bottom - 1.0)
 
 # spines
 for net, spine in spines.items():
