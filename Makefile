@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings perfinger clean
+.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings perfinger fingers clean
 
 all: venv netlists layout extracted model
 
@@ -77,6 +77,29 @@ perfinger: all
 				>> build/perfinger.log 2>&1 || status=1; \
 		done; \
 	done; cat build/perfinger.log; exit $$status
+
+# ft, fmax, input resistance and cgg of one unit of each signal device over
+# its finger width at tt. The run gets a .spiceinit of its own that loads the
+# kit's psp models and puts their folder on the sourcepath, because the kit's
+# own .spiceinit reads PDK, which can name another kit.
+FINGERS_DIR ?= build/fingers
+kit_ngspice := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+fingers:
+	@test -d "$(kit_ngspice)/models" || { echo "no ihp-sg13g2 models under $(kit_ngspice)" >&2; exit 1; }
+	@mkdir -p $(FINGERS_DIR); rm -f $(FINGERS_DIR)/fingers.log $(FINGERS_DIR)/fingers.txt
+	@{ echo 'set num_threads=1'; \
+	   for model in psp103 psp103_nqs; do echo "osdi $(kit_ngspice)/osdi/$$model.osdi"; done; \
+	   echo "setcs sourcepath = ( \$$sourcepath '$(kit_ngspice)/models' )"; } \
+		> $(FINGERS_DIR)/.spiceinit
+	@cd $(FINGERS_DIR) && ngspice -b $(CURDIR)/benches/fingers.sp > fingers.log 2>&1 \
+		|| { cat fingers.log; echo "ngspice failed on benches/fingers.sp" >&2; exit 1; }
+	@awk '$$1 == "device" && NF == 8 { printf "%-6s %10s %3s %9s %6s %8s %7s %6s\n", $$1, $$2, $$3, $$4, $$5, $$6, $$7, $$8 } \
+		$$1 ~ /^(m1n|m1p|m2a|m2b|mf)$$/ && NF == 8 { printf "%-6s %10d %3d %9.2f %6.1f %8.1f %7.1f %6.1f\n", $$1, $$2, $$3, $$4, $$5, $$6, $$7, $$8 }' \
+		$(FINGERS_DIR)/fingers.log > $(FINGERS_DIR)/fingers.txt
+	@test $$(wc -l < $(FINGERS_DIR)/fingers.txt) -eq 41 \
+		|| { cat $(FINGERS_DIR)/fingers.log; echo "benches/fingers.sp printed no full table" >&2; exit 1; }
+	@cat $(FINGERS_DIR)/fingers.txt
 
 clean: clean-netlists
 	rm -rf build

@@ -90,6 +90,129 @@ The input-stage current over the corners (bias bench):
 
 The first cut moved the same current from 3.58 to 10.0 mA over the corners.
 
+Finger width
+------------
+
+Every signal device is the kit's RF transistor (sg13_lv_nmos and
+sg13_lv_pmos with rfmode=1). On that card each finger adds capacitance of
+its own (about 0.55 fF for an M1n finger in the table below), while each
+instance carries a fixed gate resistance and each finger the gate's sheet
+resistance along its length. Short fingers therefore cost capacitance and
+long ones cost input resistance.
+
+``make fingers`` runs one unit of each device at tt and sweeps its finger
+width at fixed unit width, with ng the unit width over the nominal finger
+width, rounded. Each unit is held at the drain current per width, Vds and
+source-bulk voltage that it has in the amplifier at tt, read once from an
+operating point of the whole amplifier (the sparam bench's deck from
+``signoff sim signoff/biora.toml sparam --corner tt --schematic``, whose
+input-stage current equals the extracted core's in the bias bench). The gate
+voltage is solved for that current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - unit
+     - drain current
+     - Vds
+     - source-bulk
+   * - M1n
+     - 16/0.13 um
+     - 50.6 uA/um
+     - 0.44 V
+     - 0.03 V
+   * - M1p
+     - 50/0.13 um
+     - 32.4 uA/um
+     - -0.71 V
+     - 0 V
+   * - M2a
+     - 32/0.13 um
+     - 23.2 uA/um
+     - 0.41 V
+     - 0 V
+   * - M2b
+     - 21.4/0.13 um
+     - 29.0 uA/um
+     - 0.62 V
+     - 0.51 V
+   * - MF
+     - 24.8/0.13 um
+     - 19.0 uA/um
+     - 0.64 V
+     - 0.55 V
+
+With the drain shorted, fT is |h21| at 5 GHz times 5 GHz and fmax is the
+square root of Mason's unilateral gain U at 10.6 GHz times 10.6 GHz, both
+extrapolated at 20 dB/decade. The input resistance rin is the real part of
+1/y11 and Cgg is the imaginary part of y11 over omega, both at 10.6 GHz and
+for one unit. A copy of the deck swept to 300 GHz, run outside the project,
+found M1n at 4 um crossing |h21| = 1 at 50 GHz and U = 1 at 58 GHz, so the
+columns rank the widths rather than give the devices' limits.
+
+The table as ``make fingers`` prints it:
+
+======  ==========  ==  =========  ======  ========  =======  ======
+device  nominal_um  ng  finger_um  ft_ghz  fmax_ghz  rin_ohm  cgg_ff
+======  ==========  ==  =========  ======  ========  =======  ======
+m1n     1           16  1.00       32.1    46.1      49.1     28.3
+m1n     2           8   2.00       39.3    57.5      49.2     23.7
+m1n     3           5   3.20       43.0    62.3      49.8     22.0
+m1n     4           4   4.00       44.3    63.4      50.5     21.5
+m1n     5           3   5.33       45.7    64.0      51.9     20.9
+m1n     6           3   5.33       45.7    64.0      51.9     20.9
+m1n     8           2   8.00       37.6    54.4      58.7     25.6
+m1n     10          2   8.00       37.6    54.4      58.7     25.6
+m1p     1           50  1.00       20.3    31.3      24.3     78.4
+m1p     2           25  2.00       23.4    37.5      24.7     67.0
+m1p     3           17  2.94       24.5    39.3      25.4     63.6
+m1p     4           12  4.17       25.2    39.1      26.7     61.7
+m1p     5           10  5.00       25.4    38.4      28.0     61.0
+m1p     6           8   6.25       25.5    36.8      30.4     60.5
+m1p     8           6   8.33       25.5    33.7      35.5     60.1
+m1p     10          5   10.00      25.3    31.1      40.6     60.0
+m2a     1           32  1.00       21.0    26.8      45.4     53.1
+m2a     2           16  2.00       25.6    33.4      45.4     44.7
+m2a     3           11  2.91       27.5    36.2      45.5     42.0
+m2a     4           8   4.00       28.8    38.0      45.9     40.4
+m2a     5           6   5.33       29.8    38.9      46.5     39.4
+m2a     6           5   6.40       30.3    39.2      47.3     38.9
+m2a     8           4   8.00       30.8    39.2      48.6     38.4
+m2a     10          3   10.67      31.4    38.4      51.6     37.9
+m2b     1           21  1.02       23.7    36.2      47.7     35.8
+m2b     2           11  1.95       28.5    44.3      47.6     30.3
+m2b     3           7   3.06       31.0    48.0      47.9     28.1
+m2b     4           5   4.28       32.5    49.6      48.7     27.1
+m2b     5           4   5.35       33.3    50.0      49.5     26.6
+m2b     6           4   5.35       33.3    50.0      49.5     26.6
+m2b     8           3   7.13       34.1    49.9      51.5     26.1
+m2b     10          2   10.70      28.3    42.3      60.0     31.6
+mf      1           25  0.99       18.2    29.4      47.3     40.6
+mf      2           12  2.07       22.2    36.8      47.1     33.7
+mf      3           8   3.10       23.9    39.5      47.4     31.6
+mf      4           6   4.13       24.9    40.7      47.8     30.6
+mf      5           5   4.96       25.4    41.2      48.3     30.1
+mf      6           4   6.20       26.0    41.4      49.4     29.6
+mf      8           3   8.27       26.6    41.0      51.7     29.2
+mf      10          2   12.40      22.3    34.7      61.2     34.8
+======  ==========  ==  =========  ======  ========  =======  ======
+
+M1n uses 4 um fingers. They are within 3% of the best fT and 1% of the best
+fmax (5.33 um, three fingers) at 1.4 ohm less input resistance a unit, and
+two fingers lose 15% of fT because Cgg steps up by about a fifth below three
+fingers on this card. M1p uses 5 um fingers, where fT has reached its plateau of
+25.2 to 25.5 GHz and fmax is within 2.5% of its peak at 2.94 um, while
+6.25 um fingers would add 2.4 ohm a unit and lose 4% of fmax.
+
+Up to about 5 um the input resistance changes by a few ohm only, and most of
+it does not depend on the finger width (an M1n unit of 1 um fingers already
+shows 49 ohm). The eight M1n units in parallel present 6.3 ohm at 10.6 GHz.
+For M2a, M2b and MF, fmax is within 0.2% of its peak at fingers of 6.4,
+7.13 and 6.2 um (five, three and four fingers), and 2 um fingers give about
+15% less fT and 11 to 15% less fmax at the same current density. M2b sits
+one finger above the two-finger step, which would cost it 17% of fT.
+
 Bias reference
 --------------
 

@@ -138,6 +138,10 @@ for CI are make targets whose results are recorded in the design note:
 `runs/crossings.toml`) and `make perfinger` (sparam and noise at every corner
 on signoff's own netlist of the core, one device per finger, from
 `runs/perfinger.toml`). `make layout-plot` redraws `doc/core_layout.png`.
+`make fingers` prints fT, fmax, input resistance and Cgg of one unit of
+each signal device over its finger width at tt (`benches/fingers.sp`, about
+a second, also run by the tests), the table of the design note's section
+on finger width.
 
 The core is simulated and signed off on the project's own extracted netlist,
 which `make extracted` (part of `make all`) writes to
