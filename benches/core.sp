@@ -3,9 +3,10 @@ biora core input-stage current with its source coils
 .include spice/coil.spice
 .include spice/biora.spice
 
-* pad and gate joined as in biora, the shunt coil takes both to vss at dc
-xdut pad pad srcn srcp x1 vbn2 vbt en vdd 0 0 core
+* gate coil and shunt coil as in biora, which take the gate to vss at dc
+xdut pad gate srcn srcp x1 vbn2 vbt en vdd 0 0 core
 xlp pad 0 coil l={l_shunt}
+xlg pad gate coil l={l_gate}
 xls srcn 0 coil l={l_source_n}
 xlsp srcp vdd coil l={l_source_p}
 

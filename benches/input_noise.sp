@@ -1,8 +1,9 @@
 input stage alone, noise figure to x1 with stage 2 as its load
 .include spice/biora.spice
 
-xcore port1 port1 srcn srcp x1 vbn2 vbt vdd vdd 0 0 core
+xcore port1 gate srcn srcp x1 vbn2 vbt vdd vdd 0 0 core
 xlp port1 0 coil l={l_shunt}
+xlg port1 gate coil l={l_gate}
 xls srcn 0 coil l={l_source_n}
 xlsp srcp vdd coil l={l_source_p}
 xstage2 x1 x2 vbn2 vdd 0 stage2

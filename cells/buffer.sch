@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {2 pf coupling} 240 330 0 0 0.2 0.2 {}
+T {1 pf coupling} 240 330 0 0 0.2 0.2 {}
 T {40 kohm from vdd, 80 ns} 535 170 0 0 0.2 0.2 {}
-T {gm for -4.5 db
-into 50 ohm} 820 340 0 0 0.2 0.2 {}
+T {gm for the output match,
+5.6 um fingers} 820 340 0 0 0.2 0.2 {}
 T {unit of 19, vdsat under
 0.3 v at fast_hot} 755 640 0 0 0.2 0.2 {}
-T {12.7 ohm, sets s22
+T {9.2 ohm, sets s22
 with the follower} 1000 520 0 0 0.2 0.2 {}
-T {10 pf, short at 3.1 ghz
-beside rs} 1220 520 0 0 0.2 0.2 {}
+T {23 pf in three mims, as
+one may be 75 um a side} 1220 520 0 0 0.2 0.2 {}
 T {follower source
 to cout} 915 575 0 0 0.2 0.2 {}
 N 80 80 520 80 {lab=VDD}
@@ -22,7 +22,10 @@ N 80 720 720 720 {lab=VSS}
 N 720 720 900 720 {lab=VSS}
 N 80 360 330 360 {lab=IN}
 N 390 360 520 360 {lab=gate}
-N 520 360 680 360 {lab=gate}
+N 520 360 600 360 {lab=gate}
+N 600 360 680 360 {lab=gate}
+N 600 360 600 390 {lab=gate}
+N 600 450 600 480 {lab=VSS}
 N 520 270 520 360 {lab=gate}
 N 520 80 520 210 {lab=VDD}
 N 720 80 720 330 {lab=VDD}
@@ -52,8 +55,8 @@ C {lab_wire.sym} 820 480 0 0 {name=p7 sig_type=std_logic lab=source}
 C {lab_wire.sym} 1110 480 0 0 {name=p8 sig_type=std_logic lab=series}
 C {sg13g2_pr/cap_cmim.sym} 360 360 3 0 {name=CCG
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=25.4e-6
+l=25.4e-6
 m=1
 spiceprefix=X
 }
@@ -69,8 +72,8 @@ value=40k
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 360 0 0 {name=MF[1:4]
 l=0.13u
-w=34u
-ng=17
+w=22.4u
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -85,24 +88,30 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1040 480 3 0 {name=RS
-w=15.7u
+w=21.8u
 l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=12.7
+value=9.2
 }
 C {sg13g2_pr/cap_cmim.sym} 1180 480 3 0 {name=COUT
 model=cap_cmim
-w=81.9e-6
-l=81.9e-6
-m=1
+w=72.2e-6
+l=72.2e-6
+m=3
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 900 540 0 0 {name=CW1
 model=cparasitic
-C=15f
+C=40f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 480 0 0 {name=p9 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 420 0 0 {name=CW2
+model=cparasitic
+C=40f
 spiceprefix=X
 }

@@ -4,26 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {4 pf dc block, short
+T {3.6 pf dc block, short
 across the band} 340 770 0 0 0.2 0.2 {}
 T {sets the first stage gain} 360 875 0 0 0.2 0.2 {}
 T {lifts the load
 toward 10.6 ghz} 340 970 0 0 0.2 0.2 {}
-T {2 pf coupling} 440 735 0 0 0.2 0.2 {}
+T {1.3 pf coupling} 440 735 0 0 0.2 0.2 {}
 T {40 kohm, 80 ns with
 the coupling cap} 695 845 0 0 0.2 0.2 {}
 T {unit of 4, low vdsat
-for the stack} 1235 800 0 0 0.2 0.2 {}
+for the stack, 4.9 um
+fingers at the fmax peak} 1235 800 0 0 0.2 0.2 {}
 T {resonates near the
 upper band edge} 620 540 0 0 0.2 0.2 {}
 T {with lint and m2b cgs} 890 440 0 0 0.2 0.2 {}
 T {40 kohm from vdd} 935 250 0 0 0.2 0.2 {}
 T {cint to m2b} 1055 530 0 0 0.2 0.2 {}
 T {low vgs leaves
-m2a headroom} 1300 370 0 0 0.2 0.2 {}
+m2a headroom, three
+9 um fingers} 1300 370 0 0 0.2 0.2 {}
 T {rf choke, dc
 path to m2b} 1100 550 0 0 0.2 0.2 {}
-T {5 pf, m2b source
+T {1.3 pf, m2b source
 at ac ground} 1495 600 0 0 0.2 0.2 {}
 T {m2a drain to
 choke and lint} 1375 745 0 0 0.2 0.2 {}
@@ -32,14 +34,18 @@ T {shunt peaking} 1300 155 0 0 0.2 0.2 {}
 T {output node to buffer} 1715 445 0 0 0.2 0.2 {}
 N 80 80 920 80 {lab=VDD}
 N 920 80 1200 80 {lab=VDD}
-N 80 1080 240 1080 {lab=VSS}
+N 80 1080 160 1080 {lab=VSS}
+N 160 1080 240 1080 {lab=VSS}
 N 240 1080 1040 1080 {lab=VSS}
 N 1040 1080 1200 1080 {lab=VSS}
 N 1200 1080 1360 1080 {lab=VSS}
 N 1360 1080 1480 1080 {lab=VSS}
 N 1480 1080 1580 1080 {lab=VSS}
 N 1580 1080 1700 1080 {lab=VSS}
-N 80 720 240 720 {lab=IN}
+N 80 720 160 720 {lab=IN}
+N 160 720 240 720 {lab=IN}
+N 160 720 160 750 {lab=IN}
+N 160 810 160 1080 {lab=VSS}
 N 240 720 530 720 {lab=IN}
 N 240 720 240 760 {lab=IN}
 N 240 820 240 850 {lab=load_top}
@@ -103,26 +109,26 @@ C {lab_wire.sym} 1000 420 0 0 {name=p12 sig_type=std_logic lab=gate_b}
 C {lab_wire.sym} 1200 215 0 0 {name=p13 sig_type=std_logic lab=peak}
 C {sg13g2_pr/cap_cmim.sym} 240 790 0 0 {name=CL
 model=cap_cmim
-w=51.6e-6
-l=51.6e-6
+w=48.7e-6
+l=48.7e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 240 880 0 0 {name=RL
 w=2u
-l=2.25u
+l=0.65u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=327
+value=119
 }
-C {coil.sym} 240 980 0 0 {name=XLX l=5.07n}
+C {coil.sym} 240 980 0 0 {name=XLX l=4.79n}
 C {sg13g2_pr/cap_cmim.sym} 560 720 3 0 {name=CCA
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=29.3e-6
+l=29.3e-6
 m=1
 spiceprefix=X
 }
@@ -138,26 +144,26 @@ value=40k
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 720 0 0 {name=M2A[1:4]
 l=0.13u
-w=30u
-ng=15
+w=24.6u
+ng=5
 m=1
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {coil.sym} 1200 560 2 1 {name=XLCH l=6.91n}
+C {coil.sym} 1200 560 2 1 {name=XLCH l=5.20n}
 C {sg13g2_pr/cap_cmim.sym} 1480 560 0 0 {name=CB
 model=cap_cmim
-w=57.7e-6
-l=57.7e-6
+w=29.5e-6
+l=29.5e-6
 m=1
 spiceprefix=X
 }
-C {coil.sym} 760 590 2 1 {name=XLINT l=2.7n}
+C {coil.sym} 760 590 2 1 {name=XLINT l=2.96n}
 C {sg13g2_pr/cap_cmim.sym} 840 420 3 0 {name=CINT
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=9.39e-6
+l=9.39e-6
 m=1
 spiceprefix=X
 }
@@ -173,24 +179,24 @@ value=40k
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 420 0 0 {name=M2B[1:4]
 l=0.13u
-w=24u
-ng=12
+w=26.9u
+ng=3
 m=1
 rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1200 260 2 1 {name=RPK
-w=11.5u
+w=13.7u
 l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=17.4
+value=14.6
 }
-C {coil.sym} 1200 160 2 1 {name=XLPK l=1.4n}
+C {coil.sym} 1200 160 2 1 {name=XLPK l=0.95n}
 C {sg13g2_pr/cap_cpara.sym} 1360 700 0 0 {name=CW1
 model=cparasitic
 C=15f
@@ -198,11 +204,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW2
 model=cparasitic
-C=10f
+C=40f
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cpara.sym} 1700 400 0 0 {name=CW3
 model=cparasitic
-C=15f
+C=40f
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cpara.sym} 160 780 0 0 {name=CW4
+model=cparasitic
+C=40f
 spiceprefix=X
 }

@@ -220,3 +220,110 @@ design note, each with the run that made it.
      - The replica is five 2 um fingers. The shaping and the compensation take
        more current than the 1.2 mA budget (see the design note).
      - input_current_sigma row over 30 samples, and the 300-sample run
+
+Review of the corners-closed design
+-----------------------------------
+
+The corners-closed design was reviewed from its netlists and runs on the
+surroundings that silicon meets. Rows 26, 28 to 36, 41 and 42 of that review
+concern headroom, the reference, linearity and the benches, and are later
+work. Figures of the fixes are in the design note, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - On the kit's RF card (gate resistance, substrate network and the
+       capacitance width of each finger) the band floor at tt fell from
+       14.38 to 9.46 dB and the ripple rose to 4.42 dB.
+     - high
+     - Every signal device is an RF transistor in the schematics and an RF
+       PCell in the layout, with its finger width from a sweep of one unit,
+       and the ladder, stage 2 and the buffer are retuned on that card.
+     - s21, s11 and nf rows at every corner, ``make fingers``, and the cost
+       table of the design note (``make costs``)
+   * - 21
+     - With a 1 nH supply bond wire K fell to -1.54 at 1.16 GHz, where the
+       wire resonated with the on-chip decoupling.
+     - high
+     - Every whole-amplifier bench feeds each supply and ground pin through
+       the package model. The decoupling is damped by series rppd, and VDDI
+       and VSSI give the input stage pins of its own.
+     - k_factor and mu_factor rows with the package, and k_package and
+       mu_package over the bond-wire sweep (stability bench)
+   * - 22
+     - Magic's extraction gave M1p's n-well no capacitance, while 50 to 90 fF
+       on SRCP moved S11 at slow_cold by 1.4 to 2.5 dB.
+     - medium
+     - The project's extracted netlist adds the well junction from the kit's
+       area and perimeter figures, and the well was shrunk.
+     - s11 row at every corner on the extracted core, and the known-box test
+       of the well junction
+   * - 23
+     - Stage 2 and the buffer carried wire loads 3 to 5 times below those of
+       comparable drawn nodes.
+     - medium
+     - Each undrawn RF node carries at least 40 fF, from the drawn core's
+       figures per um of wire and per via stack.
+     - s21 rows at every corner, and the wire-load table of the design note
+   * - 24
+     - About 3 mA per um of DC flows in 2 um Metal2 and Metal3 of the core.
+     - medium
+     - Not built yet. The nets are to be sized from the process
+       specification's current-density table at 125 C.
+     - the current_density row of the pending list
+   * - 25
+     - The design note gave the whole shift from schematic to extracted core
+       to the wiring, while most of it came from the devices' pre_layout
+       switch.
+     - low
+     - The cost table takes one surrounding at a time, with a schematic step
+       at pre_layout=0 apart from the wiring.
+     - the cost table of the design note (``make costs``)
+   * - 27
+     - The bias drew 2.61 mA of 13.85 mA, about half of it replica feed that
+       was sunk again.
+     - medium
+     - The PTAT less CTAT current is formed once and mirrored to the
+       replicas, and the bias bench prints each block's current from a
+       probe in its own branch.
+     - power and power_corners rows, and the block currents of the bias bench
+   * - 37
+     - signoff extracts an RF transistor as one device per finger, with too
+       little gate resistance and too much Cgg, and LVS can't tell an RF
+       device from a plain one.
+     - medium (tool)
+     - The core is signed off on the project's extracted netlist of one
+       device per PCell, and signoff's per-finger netlist is a second bound.
+     - the core's sign-off on the project's netlist, ``make perfinger``, and
+       the rf_fingers and rf_lvs rows of the pending list
+   * - 38
+     - With the input returns split, the VSS wire still set K near 1, and
+       with 0.5 nH on both grounds K fell below 0.
+     - high
+     - Lp and Cp return to VSSI with Ls, the gate's coupling plates sit over
+       a VSSI shield, a damped tie joins VSS and VSSI, and the retune holds
+       K and mu over the bond-wire sweep.
+     - k_package and mu_package rows at every corner (stability bench)
+   * - 39
+     - The RF card adds a fixed gate resistance and 0.48 um of capacitance
+       width on every finger, so short fingers cost gain.
+     - high
+     - Fingers are lengthened, not split, and each width comes from the
+       sweep of one unit.
+     - ``make fingers`` and the s21 rows at every corner
+   * - 40
+     - About 12 mA can't hold a 12 dB floor on the RF card with the package
+       and the wire loads.
+     - high
+     - The gain budget at slow_hot sets the currents, and the bias saving
+       goes to the signal path. The floor still misses, and the rows that it
+       decides stay pending with three recorded attempts.
+     - s21, s21_typical, s21_floor and power_corners rows, the gain budget of
+       the design note, and the attempt records

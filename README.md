@@ -33,8 +33,14 @@ is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 | RFIN | input | 50 ohm RF input, DC at VSS through Lp |
 | RFOUT | output | 50 ohm RF output, AC-coupled |
 | EN | input | CMOS level, high turns every current on |
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground |
+| VDD | supply | 1.08 to 1.32 V, stage 2, the buffer and the bias |
+| VSS | supply | ground of stage 2, the buffer, the bias and the substrate |
+| VDDI | supply | 1.08 to 1.32 V, the input stage's PMOS source coil Lsp and its decoupling |
+| VSSI | supply | the input stage's return: Ls, Lp and the ladder's shunt capacitor |
+
+Each supply and ground pin has a bond wire of its own. The benches feed every
+pin through the package model of `spice/package.spice` (1 nH and 0.2 ohm on
+a supply pin, 0.2 nH and 0.05 ohm on a ground pin, 50 fF of pad).
 
 ## Results
 
