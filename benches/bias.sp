@@ -1,4 +1,4 @@
-biora bias point, power, stack voltages and supply rejection of the input-stage current
+biora bias point, power, block currents, stack voltages and supply rejection of the input-stage current
 .include spice/biora.spice
 
 xdut port1 port2 en pad_vdd pad_vss pad_vddi pad_vssi biora
@@ -17,7 +17,7 @@ r2 port2 0 50
 cpad2 port2 0 50f
 
 .control
-save vdd vdd#branch l.xdut.xls.l1#branch xdut.x1 xdut.srcn xdut.x2 xdut.xstage2.drain_a xdut.xstage2.source_b xdut.xbuffer.source
+save vdd vdd#branch l.xdut.xls.l1#branch v.xdut.vbias#branch v.xdut.vstage2#branch v.xdut.vbuffer#branch xdut.x1 xdut.srcn xdut.x2 xdut.xstage2.drain_a xdut.xstage2.source_b xdut.xbuffer.source
 tran 10n 5u 0 20n
 
 let last = length(time) - 1
@@ -29,6 +29,18 @@ let supply = -vdd#branch
 let power_mw = supply[last]*vdd[last]*1000
 let input = l.xdut.xls.l1#branch
 let input_current_ua = input[last]*1e6
+
+* block currents, ls for the input stage and a zero-volt supply probe for
+* each other block
+let bias = v.xdut.vbias#branch
+let stage2 = v.xdut.vstage2#branch
+let buffer = v.xdut.vbuffer#branch
+let bias_current_ma = bias[last]*1000
+let input_stage_current_ma = input[last]*1000
+let stage2_current_ma = stage2[last]*1000
+let buffer_current_ma = buffer[last]*1000
+print bias_current_ma input_stage_current_ma stage2_current_ma buffer_current_ma
+
 let m1n = v(xdut.x1) - v(xdut.srcn)
 let m2a = v(xdut.xstage2.drain_a)
 let m2b = v(xdut.x2) - v(xdut.xstage2.source_b)

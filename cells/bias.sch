@@ -8,10 +8,11 @@ T {enable} 160 920 0 0 0.3 0.3 {}
 T {start-up} 680 920 0 0 0.3 0.3 {}
 T {beta multiplier} 1400 920 0 0 0.3 0.3 {}
 T {temperature shaping} 2380 920 0 0 0.3 0.3 {}
-T {input-stage replica} 2980 920 0 0 0.3 0.3 {}
-T {stage 2 replica} 3660 920 0 0 0.3 0.3 {}
-T {buffer tail reference} 4340 920 0 0 0.3 0.3 {}
-T {compensation} 5280 920 0 0 0.3 0.3 {}
+T {formed current} 3000 920 0 0 0.3 0.3 {}
+T {input-stage replica} 3980 920 0 0 0.3 0.3 {}
+T {stage 2 replica} 4480 920 0 0 0.3 0.3 {}
+T {buffer tail reference} 4980 920 0 0 0.3 0.3 {}
+T {compensation} 5700 920 0 0 0.3 0.3 {}
 T {drives gate
 loads only} 275 110 0 0 0.2 0.2 {}
 T {second stage, keeps
@@ -36,46 +37,56 @@ held near 0.25 v} 1930 460 0 0 0.2 0.2 {}
 T {the four k units} 1915 650 0 0 0.2 0.2 {}
 T {sets the ptat
 current} 1790 790 0 0 0.2 0.2 {}
-T {feeds the
-cascode bias} 2195 110 0 0 0.2 0.2 {}
+T {half a unit, feeds
+the cascode bias} 2195 110 0 0 0.2 0.2 {}
 T {cascode gate
 about 0.6 v} 2195 660 0 0 0.2 0.2 {}
-T {2.25 mirror units} 2475 110 0 0 0.2 0.2 {}
+T {one mirror unit} 2475 110 0 0 0.2 0.2 {}
 T {weak inversion,
 falling vgs} 2475 660 0 0 0.2 0.2 {}
-T {2.1 kohm} 2615 770 0 0 0.2 0.2 {}
+T {3.5 kohm} 2615 770 0 0 0.2 0.2 {}
 T {leakage only
 when off} 2835 660 0 0 0.2 0.2 {}
-T {33 mirror units} 3075 110 0 0 0.2 0.2 {}
-T {m1n density,
-1/64 of m1n} 3075 660 0 0 0.2 0.2 {}
+T {two mirror units} 3075 110 0 0 0.2 0.2 {}
+T {two md units,
+take the ctat
+part away} 3275 650 0 0 0.2 0.2 {}
+T {cascodes hold mx
+and my at one vds} 3475 350 0 0 0.2 0.2 {}
+T {formed current,
+about 40 ua} 3475 650 0 0 0.2 0.2 {}
+T {copies mx} 3675 650 0 0 0.2 0.2 {}
+T {feeds every
+replica} 3675 110 0 0 0.2 0.2 {}
+T {holds the
+replicas off} 3875 110 0 0 0.2 0.2 {}
+T {six mps units} 4075 110 0 0 0.2 0.2 {}
+T {one m1n finger,
+1/32 of m1n} 4075 650 0 0 0.2 0.2 {}
 T {ls drop scaled
-by 64/5} 2950 790 0 0 0.2 0.2 {}
+by 32} 3950 790 0 0 0.2 0.2 {}
 T {leakage only
-when off} 3275 660 0 0 0.2 0.2 {}
-T {14 times md} 3490 640 0 0 0.2 0.2 {}
-T {6 mirror units} 3755 110 0 0 0.2 0.2 {}
+when off} 4275 660 0 0 0.2 0.2 {}
+T {one mps unit} 4575 110 0 0 0.2 0.2 {}
 T {m2a density,
-1/30 of m2a} 3755 660 0 0 0.2 0.2 {}
+1/80 of m2a} 4575 650 0 0 0.2 0.2 {}
 T {leakage only
-when off} 3955 660 0 0 0.2 0.2 {}
-T {2.5 times md} 4170 640 0 0 0.2 0.2 {}
-T {1.75 mirror units} 4435 110 0 0 0.2 0.2 {}
-T {one tail finger,
-1/76 of the tail} 4435 660 0 0 0.2 0.2 {}
+when off} 4775 660 0 0 0.2 0.2 {}
+T {two mps fingers} 5075 110 0 0 0.2 0.2 {}
+T {tail density,
+1/95 of the tail} 5075 650 0 0 0.2 0.2 {}
 T {2 pf, tail gates
-quiet at rf} 4615 650 0 0 0.2 0.2 {}
+quiet at rf} 5255 650 0 0 0.2 0.2 {}
 T {leakage only
-when off} 4835 660 0 0 0.2 0.2 {}
-T {0.75 times md} 5050 640 0 0 0.2 0.2 {}
-T {m1p scaled to
-three fingers} 5410 110 0 0 0.2 0.2 {}
+when off} 5475 660 0 0 0.2 0.2 {}
+T {m1p density at
+mrc's current} 5810 110 0 0 0.2 0.2 {}
 T {adds it to the
-ctat branch} 5595 110 0 0 0.2 0.2 {}
-T {three m1n fingers on
-an m1p replica} 5395 650 0 0 0.2 0.2 {}
+ctat branch} 5995 110 0 0 0.2 0.2 {}
+T {one finger at
+m1n density} 5795 650 0 0 0.2 0.2 {}
 T {ls drop scaled
-to three fingers} 5270 790 0 0 0.2 0.2 {}
+to one finger} 5670 790 0 0 0.2 0.2 {}
 N 80 80 240 80 {lab=VDD}
 N 240 80 440 80 {lab=VDD}
 N 440 80 760 80 {lab=VDD}
@@ -84,11 +95,6 @@ N 1400 80 1640 80 {lab=VDD}
 N 1640 80 1880 80 {lab=VDD}
 N 1880 80 2160 80 {lab=VDD}
 N 2160 80 2440 80 {lab=VDD}
-N 2440 80 3040 80 {lab=VDD}
-N 3040 80 3720 80 {lab=VDD}
-N 3720 80 4400 80 {lab=VDD}
-N 4400 80 5360 80 {lab=VDD}
-N 5360 80 5560 80 {lab=VDD}
 N 80 880 240 880 {lab=VSS}
 N 240 880 440 880 {lab=VSS}
 N 440 880 760 880 {lab=VSS}
@@ -103,19 +109,6 @@ N 1900 880 2160 880 {lab=VSS}
 N 2160 880 2440 880 {lab=VSS}
 N 2440 880 2600 880 {lab=VSS}
 N 2600 880 2800 880 {lab=VSS}
-N 2800 880 3040 880 {lab=VSS}
-N 3040 880 3060 880 {lab=VSS}
-N 3060 880 3240 880 {lab=VSS}
-N 3240 880 3440 880 {lab=VSS}
-N 3440 880 3720 880 {lab=VSS}
-N 3720 880 3920 880 {lab=VSS}
-N 3920 880 4120 880 {lab=VSS}
-N 4120 880 4400 880 {lab=VSS}
-N 4400 880 4600 880 {lab=VSS}
-N 4600 880 4800 880 {lab=VSS}
-N 4800 880 5000 880 {lab=VSS}
-N 5000 880 5360 880 {lab=VSS}
-N 5360 880 5380 880 {lab=VSS}
 N 80 400 160 400 {lab=EN}
 N 160 200 160 400 {lab=EN}
 N 160 400 160 600 {lab=EN}
@@ -225,9 +218,6 @@ N 1880 260 1880 300 {lab=pgate}
 N 1880 300 1880 410 {lab=pgate}
 N 1880 300 2120 300 {lab=pgate}
 N 2120 300 2400 300 {lab=pgate}
-N 2400 300 3000 300 {lab=pgate}
-N 3000 300 3680 300 {lab=pgate}
-N 3680 300 4360 300 {lab=pgate}
 N 1760 440 1880 440 {lab=VSS}
 N 1760 440 1760 880 {lab=VSS}
 N 1920 440 2160 440 {lab=vcas}
@@ -291,146 +281,195 @@ N 2800 670 2800 880 {lab=VSS}
 N 2800 600 2820 600 {lab=VSS}
 N 2820 600 2820 670 {lab=VSS}
 N 2800 670 2820 670 {lab=VSS}
-N 2440 440 3480 440 {lab=ctat}
-N 3480 440 4160 440 {lab=ctat}
-N 4160 440 5040 440 {lab=ctat}
-N 5040 440 5560 440 {lab=ctat}
+N 2440 80 3040 80 {lab=VDD}
+N 2400 300 3000 300 {lab=pgate}
+N 2440 440 2680 440 {lab=ctat}
+N 3040 80 3640 80 {lab=VDD}
+N 3640 80 3840 80 {lab=VDD}
+N 3840 80 4040 80 {lab=VDD}
+N 4040 80 4540 80 {lab=VDD}
+N 4540 80 5040 80 {lab=VDD}
+N 5040 80 5760 80 {lab=VDD}
+N 5760 80 5960 80 {lab=VDD}
+N 2800 880 3240 880 {lab=VSS}
+N 3240 880 3440 880 {lab=VSS}
+N 3440 880 3460 880 {lab=VSS}
+N 3460 880 3640 880 {lab=VSS}
+N 3640 880 3660 880 {lab=VSS}
+N 3660 880 4040 880 {lab=VSS}
+N 4040 880 4060 880 {lab=VSS}
+N 4060 880 4240 880 {lab=VSS}
+N 4240 880 4540 880 {lab=VSS}
+N 4540 880 4740 880 {lab=VSS}
+N 4740 880 5040 880 {lab=VSS}
+N 5040 880 5240 880 {lab=VSS}
+N 5240 880 5440 880 {lab=VSS}
+N 5440 880 5760 880 {lab=VSS}
+N 5760 880 5780 880 {lab=VSS}
 N 3040 80 3040 130 {lab=VDD}
 N 3040 130 3040 170 {lab=VDD}
 N 3040 200 3060 200 {lab=VDD}
 N 3060 130 3060 200 {lab=VDD}
 N 3040 130 3060 130 {lab=VDD}
 N 3000 200 3000 300 {lab=pgate}
-N 3040 230 3040 400 {lab=VBN1}
-N 3040 400 3040 500 {lab=VBN1}
-N 3040 500 3040 540 {lab=VBN1}
-N 3040 540 3040 570 {lab=VBN1}
-N 3040 400 3560 400 {lab=VBN1}
-N 3000 600 2980 600 {lab=VBN1}
-N 2980 540 2980 600 {lab=VBN1}
-N 2980 540 3040 540 {lab=VBN1}
-N 3040 600 3060 600 {lab=VSS}
-N 3060 600 3060 880 {lab=VSS}
-N 3040 630 3040 690 {lab=repsrc}
-N 3040 750 3040 880 {lab=VSS}
-N 3040 500 3240 500 {lab=VBN1}
-N 3240 500 3440 500 {lab=VBN1}
-N 3160 600 3200 600 {lab=enb}
-N 3240 500 3240 570 {lab=VBN1}
+N 3040 230 3040 400 {lab=shape}
+N 3040 400 3240 400 {lab=shape}
+N 3240 400 3440 400 {lab=shape}
+N 3240 400 3240 570 {lab=shape}
+N 3160 600 3200 600 {lab=ctat}
 N 3240 630 3240 670 {lab=VSS}
 N 3240 670 3240 880 {lab=VSS}
 N 3240 600 3260 600 {lab=VSS}
 N 3260 600 3260 670 {lab=VSS}
 N 3240 670 3260 670 {lab=VSS}
-N 3440 500 3440 570 {lab=VBN1}
-N 3480 440 3480 600 {lab=ctat}
-N 3440 630 3440 670 {lab=VSS}
-N 3440 670 3440 880 {lab=VSS}
-N 3420 600 3440 600 {lab=VSS}
-N 3420 600 3420 670 {lab=VSS}
-N 3420 670 3440 670 {lab=VSS}
-N 3720 80 3720 130 {lab=VDD}
-N 3720 130 3720 170 {lab=VDD}
-N 3720 200 3740 200 {lab=VDD}
-N 3740 130 3740 200 {lab=VDD}
-N 3720 130 3740 130 {lab=VDD}
-N 3680 200 3680 300 {lab=pgate}
-N 3720 230 3720 400 {lab=VBN2}
-N 3720 400 3720 500 {lab=VBN2}
-N 3720 500 3720 540 {lab=VBN2}
-N 3720 540 3720 570 {lab=VBN2}
-N 3720 400 4240 400 {lab=VBN2}
-N 3680 600 3660 600 {lab=VBN2}
-N 3660 540 3660 600 {lab=VBN2}
-N 3660 540 3720 540 {lab=VBN2}
-N 3720 630 3720 670 {lab=VSS}
-N 3720 670 3720 880 {lab=VSS}
-N 3720 600 3740 600 {lab=VSS}
-N 3740 600 3740 670 {lab=VSS}
-N 3720 670 3740 670 {lab=VSS}
-N 3720 500 3920 500 {lab=VBN2}
-N 3920 500 4120 500 {lab=VBN2}
-N 3840 600 3880 600 {lab=enb}
-N 3920 500 3920 570 {lab=VBN2}
-N 3920 630 3920 670 {lab=VSS}
-N 3920 670 3920 880 {lab=VSS}
-N 3920 600 3940 600 {lab=VSS}
-N 3940 600 3940 670 {lab=VSS}
-N 3920 670 3940 670 {lab=VSS}
-N 4120 500 4120 570 {lab=VBN2}
-N 4160 440 4160 600 {lab=ctat}
-N 4120 630 4120 670 {lab=VSS}
-N 4120 670 4120 880 {lab=VSS}
-N 4100 600 4120 600 {lab=VSS}
-N 4100 600 4100 670 {lab=VSS}
-N 4100 670 4120 670 {lab=VSS}
-N 4400 80 4400 130 {lab=VDD}
-N 4400 130 4400 170 {lab=VDD}
-N 4400 200 4420 200 {lab=VDD}
-N 4420 130 4420 200 {lab=VDD}
-N 4400 130 4420 130 {lab=VDD}
-N 4360 200 4360 300 {lab=pgate}
-N 4400 230 4400 400 {lab=VBT}
-N 4400 400 4400 500 {lab=VBT}
-N 4400 500 4400 540 {lab=VBT}
-N 4400 540 4400 570 {lab=VBT}
-N 4400 400 5120 400 {lab=VBT}
-N 4360 600 4340 600 {lab=VBT}
-N 4340 540 4340 600 {lab=VBT}
-N 4340 540 4400 540 {lab=VBT}
-N 4400 630 4400 670 {lab=VSS}
-N 4400 670 4400 880 {lab=VSS}
-N 4400 600 4420 600 {lab=VSS}
-N 4420 600 4420 670 {lab=VSS}
-N 4400 670 4420 670 {lab=VSS}
-N 4400 500 4600 500 {lab=VBT}
-N 4600 500 4800 500 {lab=VBT}
-N 4800 500 5000 500 {lab=VBT}
-N 4600 500 4600 570 {lab=VBT}
-N 4600 630 4600 880 {lab=VSS}
-N 4720 600 4760 600 {lab=enb}
-N 4800 500 4800 570 {lab=VBT}
-N 4800 630 4800 670 {lab=VSS}
-N 4800 670 4800 880 {lab=VSS}
-N 4800 600 4820 600 {lab=VSS}
-N 4820 600 4820 670 {lab=VSS}
-N 4800 670 4820 670 {lab=VSS}
-N 5000 500 5000 570 {lab=VBT}
-N 5040 440 5040 600 {lab=ctat}
-N 5000 630 5000 670 {lab=VSS}
-N 5000 670 5000 880 {lab=VSS}
-N 4980 600 5000 600 {lab=VSS}
-N 4980 600 4980 670 {lab=VSS}
-N 4980 670 5000 670 {lab=VSS}
-N 5360 80 5360 130 {lab=VDD}
-N 5360 130 5360 170 {lab=VDD}
-N 5340 200 5360 200 {lab=VDD}
-N 5340 130 5340 200 {lab=VDD}
-N 5340 130 5360 130 {lab=VDD}
-N 5400 200 5440 200 {lab=cdrain}
-N 5440 200 5520 200 {lab=cdrain}
-N 5440 200 5440 260 {lab=cdrain}
-N 5360 260 5440 260 {lab=cdrain}
-N 5360 230 5360 260 {lab=cdrain}
-N 5360 260 5360 570 {lab=cdrain}
-N 5560 80 5560 130 {lab=VDD}
-N 5560 130 5560 170 {lab=VDD}
-N 5560 200 5580 200 {lab=VDD}
-N 5580 130 5580 200 {lab=VDD}
-N 5560 130 5580 130 {lab=VDD}
-N 5560 230 5560 440 {lab=ctat}
-N 5280 600 5320 600 {lab=VBN1}
-N 5360 600 5380 600 {lab=VSS}
-N 5380 600 5380 880 {lab=VSS}
-N 5360 630 5360 690 {lab=csrc}
-N 5360 750 5360 880 {lab=VSS}
-N 5760 240 5840 240 {lab=VBN1}
-N 5760 320 5840 320 {lab=VBN2}
-N 5760 400 5840 400 {lab=VBT}
+N 3440 400 3440 410 {lab=shape}
+N 3360 440 3400 440 {lab=vcas}
+N 3440 440 3460 440 {lab=VSS}
+N 3460 440 3460 880 {lab=VSS}
+N 3440 470 3440 570 {lab=xcas}
+N 3360 600 3400 600 {lab=shape}
+N 3440 600 3460 600 {lab=VSS}
+N 3440 630 3440 880 {lab=VSS}
+N 3640 80 3640 130 {lab=VDD}
+N 3640 130 3640 170 {lab=VDD}
+N 3640 200 3660 200 {lab=VDD}
+N 3660 130 3660 200 {lab=VDD}
+N 3640 130 3660 130 {lab=VDD}
+N 3600 200 3600 260 {lab=pshape}
+N 3600 260 3640 260 {lab=pshape}
+N 3640 230 3640 260 {lab=pshape}
+N 3640 260 3640 300 {lab=pshape}
+N 3640 300 3640 410 {lab=pshape}
+N 3560 440 3600 440 {lab=vcas}
+N 3640 440 3660 440 {lab=VSS}
+N 3660 440 3660 880 {lab=VSS}
+N 3640 470 3640 570 {lab=ycas}
+N 3560 600 3600 600 {lab=shape}
+N 3640 600 3660 600 {lab=VSS}
+N 3640 630 3640 880 {lab=VSS}
+N 3840 80 3840 130 {lab=VDD}
+N 3840 130 3840 170 {lab=VDD}
+N 3840 200 3860 200 {lab=VDD}
+N 3860 130 3860 200 {lab=VDD}
+N 3840 130 3860 130 {lab=VDD}
+N 3760 200 3800 200 {lab=enbuf}
+N 3840 230 3840 300 {lab=pshape}
+N 3640 300 3840 300 {lab=pshape}
+N 3840 300 4000 300 {lab=pshape}
+N 4000 300 4500 300 {lab=pshape}
+N 4500 300 5000 300 {lab=pshape}
+N 4040 80 4040 130 {lab=VDD}
+N 4040 130 4040 170 {lab=VDD}
+N 4040 200 4060 200 {lab=VDD}
+N 4060 130 4060 200 {lab=VDD}
+N 4040 130 4060 130 {lab=VDD}
+N 4000 200 4000 300 {lab=pshape}
+N 4040 230 4040 400 {lab=VBN1}
+N 4040 400 4040 500 {lab=VBN1}
+N 4040 500 4040 540 {lab=VBN1}
+N 4040 540 4040 570 {lab=VBN1}
+N 4040 400 4360 400 {lab=VBN1}
+N 4000 600 3980 600 {lab=VBN1}
+N 3980 540 3980 600 {lab=VBN1}
+N 3980 540 4040 540 {lab=VBN1}
+N 4040 600 4060 600 {lab=VSS}
+N 4060 600 4060 880 {lab=VSS}
+N 4040 630 4040 690 {lab=repsrc}
+N 4040 750 4040 880 {lab=VSS}
+N 4040 500 4240 500 {lab=VBN1}
+N 4160 600 4200 600 {lab=enb}
+N 4240 500 4240 570 {lab=VBN1}
+N 4240 630 4240 670 {lab=VSS}
+N 4240 670 4240 880 {lab=VSS}
+N 4240 600 4260 600 {lab=VSS}
+N 4260 600 4260 670 {lab=VSS}
+N 4240 670 4260 670 {lab=VSS}
+N 4540 80 4540 130 {lab=VDD}
+N 4540 130 4540 170 {lab=VDD}
+N 4540 200 4560 200 {lab=VDD}
+N 4560 130 4560 200 {lab=VDD}
+N 4540 130 4560 130 {lab=VDD}
+N 4500 200 4500 300 {lab=pshape}
+N 4540 230 4540 400 {lab=VBN2}
+N 4540 400 4540 500 {lab=VBN2}
+N 4540 500 4540 540 {lab=VBN2}
+N 4540 540 4540 570 {lab=VBN2}
+N 4540 400 4860 400 {lab=VBN2}
+N 4500 600 4480 600 {lab=VBN2}
+N 4480 540 4480 600 {lab=VBN2}
+N 4480 540 4540 540 {lab=VBN2}
+N 4540 630 4540 670 {lab=VSS}
+N 4540 670 4540 880 {lab=VSS}
+N 4540 600 4560 600 {lab=VSS}
+N 4560 600 4560 670 {lab=VSS}
+N 4540 670 4560 670 {lab=VSS}
+N 4540 500 4740 500 {lab=VBN2}
+N 4660 600 4700 600 {lab=enb}
+N 4740 500 4740 570 {lab=VBN2}
+N 4740 630 4740 670 {lab=VSS}
+N 4740 670 4740 880 {lab=VSS}
+N 4740 600 4760 600 {lab=VSS}
+N 4760 600 4760 670 {lab=VSS}
+N 4740 670 4760 670 {lab=VSS}
+N 5040 80 5040 130 {lab=VDD}
+N 5040 130 5040 170 {lab=VDD}
+N 5040 200 5060 200 {lab=VDD}
+N 5060 130 5060 200 {lab=VDD}
+N 5040 130 5060 130 {lab=VDD}
+N 5000 200 5000 300 {lab=pshape}
+N 5040 230 5040 400 {lab=VBT}
+N 5040 400 5040 500 {lab=VBT}
+N 5040 500 5040 540 {lab=VBT}
+N 5040 540 5040 570 {lab=VBT}
+N 5040 400 5560 400 {lab=VBT}
+N 5000 600 4980 600 {lab=VBT}
+N 4980 540 4980 600 {lab=VBT}
+N 4980 540 5040 540 {lab=VBT}
+N 5040 630 5040 670 {lab=VSS}
+N 5040 670 5040 880 {lab=VSS}
+N 5040 600 5060 600 {lab=VSS}
+N 5060 600 5060 670 {lab=VSS}
+N 5040 670 5060 670 {lab=VSS}
+N 5040 500 5240 500 {lab=VBT}
+N 5240 500 5440 500 {lab=VBT}
+N 5240 500 5240 570 {lab=VBT}
+N 5240 630 5240 880 {lab=VSS}
+N 5360 600 5400 600 {lab=enb}
+N 5440 500 5440 570 {lab=VBT}
+N 5440 630 5440 670 {lab=VSS}
+N 5440 670 5440 880 {lab=VSS}
+N 5440 600 5460 600 {lab=VSS}
+N 5460 600 5460 670 {lab=VSS}
+N 5440 670 5460 670 {lab=VSS}
+N 5760 80 5760 130 {lab=VDD}
+N 5760 130 5760 170 {lab=VDD}
+N 5740 200 5760 200 {lab=VDD}
+N 5740 130 5740 200 {lab=VDD}
+N 5740 130 5760 130 {lab=VDD}
+N 5800 200 5840 200 {lab=cdrain}
+N 5840 200 5920 200 {lab=cdrain}
+N 5840 200 5840 260 {lab=cdrain}
+N 5760 260 5840 260 {lab=cdrain}
+N 5760 230 5760 260 {lab=cdrain}
+N 5760 260 5760 570 {lab=cdrain}
+N 5960 80 5960 130 {lab=VDD}
+N 5960 130 5960 170 {lab=VDD}
+N 5960 200 5980 200 {lab=VDD}
+N 5980 130 5980 200 {lab=VDD}
+N 5960 130 5980 130 {lab=VDD}
+N 5960 230 5960 300 {lab=ctat}
+N 5680 600 5720 600 {lab=VBN1}
+N 5760 600 5780 600 {lab=VSS}
+N 5780 600 5780 880 {lab=VSS}
+N 5760 630 5760 690 {lab=csrc}
+N 5760 750 5760 880 {lab=VSS}
+N 6160 240 6240 240 {lab=VBN1}
+N 6160 320 6240 320 {lab=VBN2}
+N 6160 400 6240 400 {lab=VBT}
 C {ipin.sym} 80 400 0 0 {name=p1 lab=EN}
-C {opin.sym} 5840 240 0 0 {name=p2 lab=VBN1}
-C {opin.sym} 5840 320 0 0 {name=p3 lab=VBN2}
-C {opin.sym} 5840 400 0 0 {name=p4 lab=VBT}
+C {opin.sym} 6240 240 0 0 {name=p2 lab=VBN1}
+C {opin.sym} 6240 320 0 0 {name=p3 lab=VBN2}
+C {opin.sym} 6240 400 0 0 {name=p4 lab=VBT}
 C {iopin.sym} 80 80 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 80 880 0 1 {name=p6 lab=VSS}
 C {lab_wire.sym} 300 400 0 0 {name=p7 sig_type=std_logic lab=enb}
@@ -447,19 +486,6 @@ C {lab_wire.sym} 1880 680 0 0 {name=p17 sig_type=std_logic lab=degen}
 C {lab_wire.sym} 2060 440 0 0 {name=p18 sig_type=std_logic lab=vcas}
 C {lab_wire.sym} 2560 440 0 0 {name=p19 sig_type=std_logic lab=ctat}
 C {lab_pin.sym} 2720 600 0 0 {name=p20 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3560 400 0 1 {name=p21 sig_type=std_logic lab=VBN1}
-C {lab_wire.sym} 3040 660 0 0 {name=p22 sig_type=std_logic lab=repsrc}
-C {lab_pin.sym} 3160 600 0 0 {name=p23 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4240 400 0 1 {name=p24 sig_type=std_logic lab=VBN2}
-C {lab_pin.sym} 3840 600 0 0 {name=p25 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5120 400 0 1 {name=p26 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 4720 600 0 0 {name=p27 sig_type=std_logic lab=enb}
-C {lab_wire.sym} 5360 400 0 0 {name=p28 sig_type=std_logic lab=cdrain}
-C {lab_pin.sym} 5280 600 0 0 {name=p29 sig_type=std_logic lab=VBN1}
-C {lab_wire.sym} 5360 660 0 0 {name=p30 sig_type=std_logic lab=csrc}
-C {lab_pin.sym} 5760 240 0 0 {name=p31 sig_type=std_logic lab=VBN1}
-C {lab_pin.sym} 5760 320 0 0 {name=p32 sig_type=std_logic lab=VBN2}
-C {lab_pin.sym} 5760 400 0 0 {name=p33 sig_type=std_logic lab=VBT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 200 0 0 {name=MINVP
 l=0.13u
 w=1u
@@ -592,15 +618,15 @@ value=1.84k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 200 0 0 {name=MP7
 l=1.75u
-w=28u
-ng=4
+w=14u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 600 0 0 {name=MCB
 l=2u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -608,29 +634,29 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 200 0 0 {name=MP6
 l=1.75u
-w=63u
-ng=9
+w=28u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 600 0 0 {name=MD
 l=1u
-w=26u
-ng=4
+w=13u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2600 720 0 0 {name=RC
 w=1u
-l=8u
+l=13.2u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=2.14k
+value=3.48k
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2780 600 0 0 {name=MOFFC
 l=0.13u
@@ -640,7 +666,31 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 200 0 0 {name=MP3[1:33]
+C {lab_wire.sym} 3140 400 0 0 {name=p21 sig_type=std_logic lab=shape}
+C {lab_pin.sym} 3160 600 0 0 {name=p22 sig_type=std_logic lab=ctat}
+C {lab_pin.sym} 3360 440 0 0 {name=p23 sig_type=std_logic lab=vcas}
+C {lab_wire.sym} 3440 520 0 0 {name=p24 sig_type=std_logic lab=xcas}
+C {lab_pin.sym} 3360 600 0 0 {name=p25 sig_type=std_logic lab=shape}
+C {lab_pin.sym} 3560 440 0 0 {name=p26 sig_type=std_logic lab=vcas}
+C {lab_wire.sym} 3640 520 0 0 {name=p27 sig_type=std_logic lab=ycas}
+C {lab_pin.sym} 3560 600 0 0 {name=p28 sig_type=std_logic lab=shape}
+C {lab_wire.sym} 3740 300 0 0 {name=p29 sig_type=std_logic lab=pshape}
+C {lab_pin.sym} 3760 200 0 0 {name=p30 sig_type=std_logic lab=enbuf}
+C {lab_pin.sym} 4360 400 0 1 {name=p31 sig_type=std_logic lab=VBN1}
+C {lab_wire.sym} 4040 660 0 0 {name=p32 sig_type=std_logic lab=repsrc}
+C {lab_pin.sym} 4160 600 0 0 {name=p33 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4860 400 0 1 {name=p34 sig_type=std_logic lab=VBN2}
+C {lab_pin.sym} 4660 600 0 0 {name=p35 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5560 400 0 1 {name=p36 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 5360 600 0 0 {name=p37 sig_type=std_logic lab=enb}
+C {lab_wire.sym} 5760 400 0 0 {name=p38 sig_type=std_logic lab=cdrain}
+C {lab_pin.sym} 5960 300 0 1 {name=p39 sig_type=std_logic lab=ctat}
+C {lab_pin.sym} 5680 600 0 0 {name=p40 sig_type=std_logic lab=VBN1}
+C {lab_wire.sym} 5760 660 0 0 {name=p41 sig_type=std_logic lab=csrc}
+C {lab_pin.sym} 6160 240 0 0 {name=p42 sig_type=std_logic lab=VBN1}
+C {lab_pin.sym} 6160 320 0 0 {name=p43 sig_type=std_logic lab=VBN2}
+C {lab_pin.sym} 6160 400 0 0 {name=p44 sig_type=std_logic lab=VBT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3020 200 0 0 {name=MPF[1:2]
 l=1.75u
 w=28u
 ng=4
@@ -648,25 +698,89 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 600 0 0 {name=MR1[1:5]
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 600 0 0 {name=MSF[1:2]
+l=1u
+w=13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 440 0 0 {name=MXC
+l=0.5u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 600 0 0 {name=MX
+l=2u
+w=13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 440 0 0 {name=MYC
+l=0.5u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 600 0 0 {name=MY
+l=2u
+w=13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 200 0 0 {name=MPS
+l=1.75u
+w=21u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3820 200 0 0 {name=MOFFS
 l=0.13u
-w=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4020 200 0 0 {name=MP3[1:6]
+l=1.75u
+w=21u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 600 0 0 {name=MR1
+l=0.13u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 3040 720 0 1 {name=RREP
-w=5u
-l=0.7u
+C {sg13g2_pr/rppd.sym} 4040 720 0 1 {name=RREP
+w=2u
+l=0.79u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=50.4
+value=138
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 600 0 0 {name=MOFF1
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 600 0 0 {name=MOFF1
 l=0.13u
 w=1u
 ng=1
@@ -674,70 +788,54 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3460 600 0 1 {name=MS1[1:14]
-l=1u
-w=26u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 200 0 0 {name=MP4[1:6]
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 200 0 0 {name=MP4
 l=1.75u
-w=28u
-ng=4
+w=21u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 600 0 0 {name=MR2[1:2]
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 600 0 0 {name=MR2
 l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4720 600 0 0 {name=MOFF2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5020 200 0 0 {name=MP5
+l=1.75u
+w=14u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5020 600 0 0 {name=MR3
+l=0.26u
 w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=MOFF2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4140 600 0 1 {name=MS2
-l=1u
-w=65u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4380 200 0 0 {name=MP5
-l=1.75u
-w=49u
-ng=7
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4380 600 0 0 {name=MR3
-l=0.26u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 4600 600 0 0 {name=CT
+C {sg13g2_pr/cap_cmim.sym} 5240 600 0 0 {name=CT
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 4780 600 0 0 {name=MOFFT
+C {sg13g2_pr/sg13_lv_nmos.sym} 5420 600 0 0 {name=MOFFT
 l=0.13u
 w=1u
 ng=1
@@ -745,45 +843,37 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 5020 600 0 1 {name=MS3
-l=1u
-w=19.5u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5380 200 0 1 {name=MPC
+C {sg13g2_pr/sg13_lv_pmos.sym} 5780 200 0 1 {name=MPC
 l=0.13u
-w=9.6u
-ng=6
+w=4.8u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 5540 200 0 0 {name=MPC2
+C {sg13g2_pr/sg13_lv_pmos.sym} 5940 200 0 0 {name=MPC2
 l=0.13u
-w=3.7u
-ng=2
+w=2.35u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 5340 600 0 0 {name=MRC
+C {sg13g2_pr/sg13_lv_nmos.sym} 5740 600 0 0 {name=MRC
 l=0.13u
-w=6u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/rppd.sym} 5360 720 0 1 {name=RREPC
 w=3u
-l=0.7u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 5760 720 0 1 {name=RREPC
+w=1.5u
+l=0.79u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=83.9
+value=183
 }

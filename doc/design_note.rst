@@ -45,12 +45,12 @@ and bias benches).
      - beta multiplier K = 4 with a cascode, CTAT branch, compensation
        replica, three replicas with their sinks
 
-The block currents other than the supply's come from a copy of the bench
-with a current probe in each branch (stage 2 through Lch, the buffer through
-the follower's drain), run outside the project, and the bias current is the
-remainder. The bias takes more than the 1.2 mA that the budget allowed,
-because each replica receives a PTAT source less a CTAT sink, so its PMOS
-source carries about three times the replica's own current.
+The block currents of run A come from a copy of the bench with a current
+probe in each branch, run outside the project, and the bias current is the
+remainder. In that design each replica received a PTAT source less a CTAT
+sink, so its PMOS source carried about three times the replica's own current.
+The bias has since been reworked to 0.81 mA, and the bias bench now prints
+every block's current (see Bias reference).
 
 The input-stage current over the corners (bias bench):
 
@@ -102,27 +102,133 @@ holds M1n's gm.
   8% for 0.22 V of Vds, and MN2's drain follows the supply. MC2 cascodes the
   MN2 side, biased from the diode MCB that MP7 feeds, which took the
   reference's change from 1.08 to 1.32 V from 10.5% to 2 to 3.5%.
-* **Temperature shaping.** MP6 feeds the node ctat, where the wide diode MD
-  (weak inversion) sits with the 2.1 kohm rppd RC across it. MD carries the
-  PTAT current less the CTAT current Vgs/RC. At each replica node a PMOS
-  source from the reference (MP3, MP4, MP5) is set against an NMOS sink that
-  mirrors MD (MS1, MS2, MS3), so the replica receives a PTAT part plus the
-  CTAT part, and the two are balanced for a flat current.
+* **Temperature shaping.** MP6 feeds the node ctat, where the diode MD (weak
+  inversion) sits with the 3.5 kohm rppd RC across it, so MD carries the PTAT
+  current less the CTAT current Vgs/RC. At the node shape two MPF units from
+  pgate are set against two copies of MD (MSF), and the rest, about 37 uA at
+  tt, flows into the diode MX. That current is a PTAT part plus the CTAT
+  part, formed once. MY copies it into the PMOS diode MPS, and every replica
+  is fed from MPS's gate (MP3, MP4, MP5), so no replica current is sunk
+  again. MX and MY sit under the cascodes MXC and MYC, biased from vcas, so
+  that both see one drain voltage at every supply.
 * **Drain-voltage compensation.** M1n's drain sits at VDD less Vsg of M1p, and
   at L = 0.13 um its current rises by about 12% for 0.22 V of Vds at a fixed
-  gate voltage, which a diode-connected replica cannot see. MRC is three M1n
-  fingers at VBN1 whose drain sits on MPC, an M1p replica at the same
-  density, so its current follows M1n's. MPC2 adds a copy of it to the ctat
-  node, where the sinks turn a rise with the supply into a fall of the replica
-  current. The input-stage current then moves by 3% or less from 1.08 to
-  1.32 V at every corner.
+  gate voltage, which a diode-connected replica cannot see. MRC is one finger
+  at VBN1 whose drain sits on MPC, an M1p replica at the same density, so its
+  current follows M1n's. MPC2 adds a copy of it to the ctat node, where a
+  larger MD current takes more from shape, so a rise with the supply turns
+  into a fall of every replica current. The input-stage current then moves
+  by 2.1% or less from 1.08 to 1.32 V at every corner.
 
-The sizes of the shaping and of the passives were searched over the five
-corners at once, with S21's floor, ceiling and ripple, S11, S22, the noise
-figure, K, mu, power at every corner, the supply change and the block
-currents at tt in the cost. The mirrors were then written as whole units
-(28/1.75 um PMOS of four fingers, 6.5/1 um NMOS fingers) and the shaping
-searched again at those units.
+Each replica copies its device at that device's current density and card
+(the plain sg13_lv card, which gives the RF card's DC current). MR1 is one
+whole 4 um finger of M1n, because at the same bias a 2 um finger carries 16%
+less current per um than M1n's 4 um fingers (10.9 against 12.9 uA/um at tt,
+Vgs 0.55 V, Vds 0.45 V), so replica units of another finger width would set
+the ratio wrongly. The replica currents in the table were read from the
+devices at tt on the schematic core, by a throw-away script outside the
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - replica
+     - copies
+     - width ratio
+     - current at tt
+   * - MR1, with RREP (Ls drop scaled by 32)
+     - M1n, one 4/0.13 um finger
+     - 1/32 (was 1/12.8)
+     - 222 uA (was 510 uA)
+   * - MR2
+     - M2a, 1.5/0.13 um
+     - 1/80 (was 1/30)
+     - 37 uA (was 105 uA)
+   * - MR3
+     - buffer tail, 2/0.26 um
+     - 1/95 (was 1/76)
+     - 25 uA (was 33 uA)
+   * - MRC on MPC, with RREPC
+     - M1n and M1p, one 3/0.13 um finger on 4.8/0.13 um
+     - 3/128 (was 6/128)
+     - 148 uA (was 283 uA)
+
+The block currents at tt below come from the bias bench, ``signoff sim
+signoff/biora.toml bias --corner tt --samples 0 -j 1``, on the extracted
+core, which prints each block's current from its own branch: Ls for the input
+stage and a zero-volt probe in the supply of the bias, stage 2 and the buffer
+(``spice/biora.spice``). The figures before the rework come from the same
+command and bench on the sources of the previous revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - before
+     - now
+   * - input_stage
+     - 6.478 mA
+     - 6.492 mA
+   * - stage2
+     - 2.781 mA
+     - 2.779 mA
+   * - buffer
+     - 2.584 mA
+     - 2.564 mA
+   * - bias
+     - 2.600 mA
+     - 0.814 mA
+   * - supply power
+     - 17.33 mW
+     - 15.18 mW
+
+Of the bias current at tt, the beta multiplier takes 97 uA, its cascode bias
+24 uA, the ctat branch 49 uA, the formed current 98 uA in MPF and 37 uA in
+MPS, the replica feeds 284 uA and the compensation 225 uA (MPC and MPC2).
+
+The input-stage current holds its spread over the corners. The figures come
+from the core configuration's bench, ``signoff sim signoff/core.toml core
+--corner CORNER --samples 0 -j 1`` (row core_input_current, 5 to 7 mA), and
+the supply change from ``signoff sim signoff/biora.toml bias --corner CORNER
+--samples 0 -j 1``, each on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input-stage current, before / now
+     - change from 1.08 to 1.32 V, before / now
+     - bias current now
+   * - tt
+     - 6.474 / 6.492 mA
+     - 0.15 / 0.53%
+     - 0.814 mA
+   * - slow_cold
+     - 6.398 / 6.317 mA
+     - 1.10 / 1.65%
+     - 0.706 mA
+   * - slow_hot
+     - 6.479 / 6.511 mA
+     - 3.68 / 2.06%
+     - 0.876 mA
+   * - fast_cold
+     - 6.206 / 6.274 mA
+     - 1.86 / 2.09%
+     - 0.743 mA
+   * - fast_hot
+     - 6.916 / 6.878 mA
+     - 0.55 / 0.56%
+     - 0.992 mA
+
+The shaping was searched on the schematic over the five corners at once,
+with the input-stage current of the previous revision at each corner and the
+supply change in the cost, by throw-away scripts outside the project, and the
+replica widths of stage 2 and the tail were then set for their block
+currents at tt. The mismatch row reads a sigma over mean of 3.93% at tt
+(``signoff sim signoff/biora.toml bias --corner tt --samples 30 -j 2``,
+extracted core), against 3.58% from the same command on the previous
+revision. MRC, MPC and MPC2 give most of it, since the compensation loop
+passes their offsets on to VBN1.
 
 Retuned passives
 ----------------
@@ -297,11 +403,14 @@ crossings``.
 Start-up and enable
 -------------------
 
-Settling after the supply ramp takes 0.04 us at most and after enable 1.08 us
-at most (slow_hot), against 2 us. With the start-up device's gate tied to VSS
-in the schematic and the layout, the reference stays at zero at tt,
-slow_cold, slow_hot and fast_cold, and the planted fault dead_startup fails
-the startup_settle row.
+Settling after the supply ramp takes 0.03 us at most and after enable 0.84 us
+at most (slow_hot), against 2 us (``signoff sim signoff/biora.toml startup``
+and ``enable`` at each corner, ``--samples 0 -j 1``, extracted core). With the
+start-up device's gate tied to VSS in the schematic and the layout (the
+planted fault dead_startup, applied to a copy of the sources), the reference
+stays at zero at slow_cold and starts only through leakage at the other
+corners (1.36 us at fast_cold), so the fault still fails the startup_settle
+row.
 
 Corner crossings
 ----------------
@@ -407,16 +516,19 @@ The drawn core
 --------------
 
 ``layout/core.py`` draws the core with the kit's PCells in rows. M1n's eight
-units share a row with the five replica fingers and the three compensation
-fingers, dummies at both ends. The beta multiplier's pair is B B A B B with
-dummies, the PMOS mirror units fill three interdigitated rows with MP3's
-units spread through them, the sinks share a row with MD near its middle, and
-RREF has dummy stripes. The coupling MIMs sit over the pair, joined at GATE by
-TopMetal1. The core measures 28869 um2 with 1371.6 fF of wiring
-capacitance (run B, ``signoff run signoff/core.toml``, SIGNOFF PASS in 18 s: DRC
-clean, LVS matched, the via fault caught), and the project's own
-rule script gives a largest tie distance of 10.30 um and no wide-metal spacing
-violation on the same GDS.
+units share a row with the replica finger MR1, which sits between the
+compensation finger MRC and a dummy of the same size, with dummies at both
+ends. The beta multiplier's pair is B B A B B with dummies and RREF has dummy
+stripes. The PMOS mirrors fill two interdigitated rows with dummies at the
+ends, each centred on its diode: MPS among MP3's six units, MP4 and MP5, and
+MP1 with MP2 among MPF's two units, MP6 and MP7. MD sits between its two
+copies MSF, and MX beside MY between dummies. The coupling MIMs sit over the
+pair, joined at GATE by TopMetal1. The core measures 28646 um2 with 1145 fF
+of wiring capacitance (``signoff run signoff/core.toml``, SIGNOFF PASS in
+16 s: DRC clean, LVS matched, the via fault caught, the input-stage current
+6.27 to 6.88 mA over the corners), and the project's own rule script gives a
+largest tie distance of 14.3 um and no wide-metal spacing violation on the
+same GDS.
 
 Schematic core against extracted core, whole amplifier (S21 floor, S11, NF
 max):

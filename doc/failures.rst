@@ -123,6 +123,54 @@ mirrored it as a sink at VBN1 and held the change to 2 to 6%, but cost about
 0.8 mA of bias current. MPC2 now adds it to the CTAT branch instead, where the
 replica sinks multiply it, with the same effect for about 0.1 mA.
 
+Replica feed copied through an unmatched drain
+----------------------------------------------
+
+In the first cut of the lean bias, with the formed current copied from MX to
+MPS by a plain NMOS mirror MY, the input-stage current rose by 4.7 to 5.9%
+from 1.08 to 1.32 V at slow_cold and by 5.4% at slow_hot, against 1.1 and
+3.7% before (schematic core, throw-away scripts outside the project).
+
+Cause: MY's drain is pshape, VDD less Vsg of MPS, so it follows the supply
+while MX's drain stays at its own Vgs. At slow_cold MY's current rose by 7.6%
+against MX's from 1.08 to 1.32 V even at L = 2 um, and MP3, whose drain sits
+at VBN1, added 2.6%. Together they undid about half of what the drain
+compensation took away.
+
+Fix: MX and MY each sit under a cascode from vcas (MXC and MYC, 40/0.5 um),
+so both see one drain voltage. The change from 1.08 to 1.32 V is now 2.1% or
+less at every corner (bias bench, extracted core).
+
+Cascode bias halved with its feed
+---------------------------------
+
+MP7 was cut from four fingers to two to save 24 uA, with MCB left at 4 um.
+The input-stage current fell to 4.0 mA at slow_cold, where the reference ran
+at 10 uA instead of 27 uA (schematic core, throw-away scripts).
+
+Cause: at half the current MCB's Vgs, and so vcas, fell until MN2's drain
+left too little Vds at 1.08 V and -40 C, and the beta multiplier's loop
+settled low.
+
+Fix: MCB was halved with MP7 (2/2 um), which keeps its current density and
+vcas as before.
+
+Compensation offset of a narrow MRC
+-----------------------------------
+
+With MRC one finger of 1 um (about 50 uA), the bias drew 0.77 mA at tt, but
+30 mismatch samples at tt gave a sigma over mean of 4.3% for the input-stage
+current, against 3.2% for the previous revision in the same run (schematic
+core, throw-away scripts).
+
+Cause: the compensation loop passes most of MRC's offset on to VBN1, and a
+1/0.13 um device has a threshold sigma of 10.8 mV. MRC, MPC and MPC2 gave
+about four fifths of the variance.
+
+Fix: MRC is one 3 um finger with MPC at 4.8 um. The row reads 3.93% (``signoff
+sim signoff/biora.toml bias --corner tt --samples 30 -j 2``, extracted core)
+for 0.81 mA of bias current at tt.
+
 Power at fast_hot during the retuning
 -------------------------------------
 

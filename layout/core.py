@@ -18,12 +18,9 @@ input_nmos = """
     M1N2 rfnmos 16u 0.13u 4 X1 GN SRCN
     M1N3 rfnmos 16u 0.13u 4 X1 GN SRCN
     M1N4 rfnmos 16u 0.13u 4 X1 GN SRCN
-    MR1[1] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    MR1[2] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    MR1[3] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    MRC nmos 6u 0.13u 3 cdrain VBN1 csrc
-    MR1[4] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
-    MR1[5] nmos 2u 0.13u 1 VBN1 VBN1 repsrc
+    MRC nmos 3u 0.13u 1 cdrain VBN1 csrc
+    MR1 nmos 4u 0.13u 1 VBN1 VBN1 repsrc
+    dummy nmos 3u 0.13u 1 VSS VSS VSS
     M1N5 rfnmos 16u 0.13u 4 X1 GN SRCN
     M1N6 rfnmos 16u 0.13u 4 X1 GN SRCN
     M1N7 rfnmos 16u 0.13u 4 X1 GN SRCN
@@ -39,92 +36,52 @@ input_pmos = """
 """
 
 replica_pmos = """
-    MPC pmos 9.6u 0.13u 6 cdrain cdrain VDD
-    MPC2 pmos 3.7u 0.13u 2 ctat cdrain VDD
+    MPC pmos 4.8u 0.13u 1 cdrain cdrain VDD
+    MPC2 pmos 2.35u 0.13u 1 ctat cdrain VDD
 """
 
-# pgate mirrors in three rows, top first
-# MP1 and MP2 sit one above the other near the middle, and MP3's units fill
-# both sides of every row.
-mirror_top = """
+# pmos mirrors in two rows, the pshape row under the pgate row
+# Each row is centred on its diode, MPS among the replica feeds and MP1 with
+# MP2 among the pgate mirrors.
+mirror_pshape = """
     dummy pmos 7u 1.75u 1 VDD VDD VDD
-    MP3[24] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[25] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[5] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[26] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[27] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[28] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP3[1] pmos 21u 1.75u 3 VBN1 pshape VDD
+    MP3[2] pmos 21u 1.75u 3 VBN1 pshape VDD
+    MP3[3] pmos 21u 1.75u 3 VBN1 pshape VDD
+    MP4 pmos 21u 1.75u 3 VBN2 pshape VDD
+    MPS pmos 21u 1.75u 3 pshape pshape VDD
+    MP5 pmos 14u 1.75u 2 VBT pshape VDD
+    MP3[4] pmos 21u 1.75u 3 VBN1 pshape VDD
+    MP3[5] pmos 21u 1.75u 3 VBN1 pshape VDD
+    MP3[6] pmos 21u 1.75u 3 VBN1 pshape VDD
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+"""
+
+mirror_pgate = """
+    dummy pmos 7u 1.75u 1 VDD VDD VDD
+    MPF[1] pmos 28u 1.75u 4 shape pgate VDD
+    MP6 pmos 28u 1.75u 4 ctat pgate VDD
     MP1 pmos 28u 1.75u 4 ngate pgate VDD
-    MP6 pmos 63u 1.75u 9 ctat pgate VDD
-    MP3[29] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[30] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[31] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[6] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[32] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[33] pmos 28u 1.75u 4 VBN1 pgate VDD
-    dummy pmos 7u 1.75u 1 VDD VDD VDD
-"""
-
-mirror_middle = """
-    dummy pmos 7u 1.75u 1 VDD VDD VDD
-    MP3[13] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[14] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[15] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[3] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[16] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[17] pmos 28u 1.75u 4 VBN1 pgate VDD
     MP2 pmos 28u 1.75u 4 pgate pgate VDD
-    MP5 pmos 49u 1.75u 7 VBT pgate VDD
-    MP3[18] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[19] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[20] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[4] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[21] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[22] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[23] pmos 28u 1.75u 4 VBN1 pgate VDD
+    MP7 pmos 14u 1.75u 2 vcas pgate VDD
+    MPF[2] pmos 28u 1.75u 4 shape pgate VDD
     dummy pmos 7u 1.75u 1 VDD VDD VDD
 """
 
-mirror_bottom = """
-    dummy pmos 7u 1.75u 1 VDD VDD VDD
-    MP3[1] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[2] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[3] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[1] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[4] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[5] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[6] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP7 pmos 28u 1.75u 4 vcas pgate VDD
-    MP3[7] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[8] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[9] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP4[2] pmos 28u 1.75u 4 VBN2 pgate VDD
-    MP3[10] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[11] pmos 28u 1.75u 4 VBN1 pgate VDD
-    MP3[12] pmos 28u 1.75u 4 VBN1 pgate VDD
-    dummy pmos 7u 1.75u 1 VDD VDD VDD
-"""
-
-sinks = """
+# ctat diode between its two copies, then the cascoded pair that turns the
+# formed current into pshape
+shaping = """
     dummy nmos 6.5u 1u 1 VSS VSS VSS
-    MS1[1] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[2] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[3] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[4] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[5] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[6] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[7] nmos 26u 1u 4 VBN1 ctat VSS
-    MS2 nmos 65u 1u 10 VBN2 ctat VSS
-    MD nmos 26u 1u 4 ctat ctat VSS
-    MS3 nmos 19.5u 1u 3 VBT ctat VSS
-    MS1[8] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[9] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[10] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[11] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[12] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[13] nmos 26u 1u 4 VBN1 ctat VSS
-    MS1[14] nmos 26u 1u 4 VBN1 ctat VSS
+    MSF[1] nmos 13u 1u 2 shape ctat VSS
+    MD nmos 13u 1u 2 ctat ctat VSS
+    MSF[2] nmos 13u 1u 2 shape ctat VSS
     dummy nmos 6.5u 1u 1 VSS VSS VSS
+    dummy nmos 6.5u 2u 1 VSS VSS VSS
+    MX nmos 13u 2u 2 xcas shape VSS
+    MY nmos 13u 2u 2 ycas shape VSS
+    dummy nmos 6.5u 2u 1 VSS VSS VSS
+    MXC nmos 40u 0.5u 4 shape vcas xcas
+    MYC nmos 40u 0.5u 4 pshape vcas ycas
 """
 
 beta_pair = """
@@ -136,7 +93,7 @@ beta_pair = """
     MN2[4] nmos 27u 3u 3 ncas ngate degen
     dummy nmos 9u 3u 1 VSS VSS VSS
     MC2 nmos 20u 0.5u 4 pgate vcas ncas
-    MCB nmos 4u 2u 1 vcas vcas VSS
+    MCB nmos 2u 2u 1 vcas vcas VSS
 """
 
 logic_nmos = """
@@ -150,23 +107,23 @@ logic_nmos = """
     MOFF1 nmos 1u 0.13u 1 VBN1 enb VSS
     MOFF2 nmos 1u 0.13u 1 VBN2 enb VSS
     MOFFT nmos 1u 0.13u 1 VBT enb VSS
-    MR2[1] nmos 2u 0.13u 1 VBN2 VBN2 VSS
-    MR2[2] nmos 2u 0.13u 1 VBN2 VBN2 VSS
-    MR3 nmos 2.5u 0.26u 1 VBT VBT VSS
+    MR2 nmos 1.5u 0.13u 1 VBN2 VBN2 VSS
+    MR3 nmos 2u 0.26u 1 VBT VBT VSS
 """
 
 logic_pmos = """
     MINVP pmos 1u 0.13u 1 enb EN VDD
     MBUFP pmos 1u 0.13u 1 enbuf enb VDD
     MOFFP pmos 1u 0.13u 1 pgate enbuf VDD
+    MOFFS pmos 1u 0.13u 1 pshape enbuf VDD
     MSPULL pmos 0.3u 20u 1 start enb VDD
 """
 
 # resistors and caps: w, l or size
 rref = ("3u", "21u")
-rrep = ("5u", "0.7u")
-rrep_compensation = ("3u", "0.7u")
-rctat = ("1u", "8u")
+rrep = ("2u", "0.79u")
+rrep_compensation = ("1.5u", "0.79u")
+rctat = ("1u", "13.2u")
 rgate_half = ("0.5u", "29.05u")
 ccoupling = "44.7u"
 cshunt = "3.9u"
@@ -587,7 +544,8 @@ def jog(x, low, high):
 # spine channel, one metal3 line a net
 spines, taps, ends = {}, {}, {}
 x = 0.0
-for net in ("VSS", "VDD", "EN", "enb", "enbuf", "start", "pgate", "ngate", "vcas", "ctat", "VBN1", "VBN2", "VBT"):
+for net in ("VSS", "VDD", "EN", "enb", "enbuf", "start", "pgate", "ngate", "vcas", "ctat", "shape", "pshape",
+            "VBN1", "VBN2", "VBT"):
     width = 2.0 if net in ("VSS", "VDD") else 0.6
     spines[net], taps[net], ends[net] = [x, None, x + width, None], [], []
     x += width + 0.6
@@ -642,19 +600,17 @@ t = logic_n.track("VSS")
 stack(tail_plate.left - 2.2, t[1], tail_plate.left, t[3], "Metal2", "Metal5")
 to_spines(logic_n, {"VBT": (island[2],), "VSS": (tail_plate.left,)})
 
-# ctat diode among its sinks, RC beyond the row's end
-sink = Row(sinks, left, max(pair.top, tail_plate.top) + gap, "VSS")
-near, far = rppd(sink.right + 1.5 + float(rctat[1][:-1]) + 0.43, sink.devices[0].bottom + 0.2, rctat, 90)
-sink.drop("VSS", near.center().x, near.center().y)
-sink.drop("ctat", far.center().x, far.center().y)
-to_spines(sink)
+# ctat diode and the formed current, RC beyond the row's end
+shape_row = Row(shaping, left, max(pair.top, tail_plate.top) + gap, "VSS")
+near, far = rppd(shape_row.right + 1.5 + float(rctat[1][:-1]) + 0.43, shape_row.devices[0].bottom + 0.2, rctat, 90)
+shape_row.drop("VSS", near.center().x, near.center().y)
+shape_row.drop("ctat", far.center().x, far.center().y)
+to_spines(shape_row)
 
-# pmos mirrors from pgate, MP3's units spread through three rows
-bottom_row = Row(mirror_bottom, left, sink.top + gap + 0.6, "VDD")
-to_spines(bottom_row)
-middle_row = Row(mirror_middle, left, bottom_row.top + gap + 0.6, "VDD")
-to_spines(middle_row)
-top_row = Row(mirror_top, left, middle_row.top + gap + 0.6, "VDD")
+# pmos mirrors, the pgate row on top for the jogs to the m1p replica
+pshape_row = Row(mirror_pshape, left, shape_row.top + gap + 0.6, "VDD")
+to_spines(pshape_row)
+top_row = Row(mirror_pgate, left, pshape_row.top + gap + 0.6, "VDD")
 
 # input pair and replicas
 # X1 runs on metal3, where the source lines that cross it couple less.
@@ -665,8 +621,7 @@ m1p = Bank(input_pmos, m1n.right + 3.5, m1n.track("X1"))
 # replica source resistors left of m1n
 y = m1n.devices[0].bottom + 0.61
 near, far = rppd(left + 0.5, y, rrep)
-for x in (near.left + 1.0, near.center().x, near.right - 1.0):
-    m1n.drop("repsrc", x, near.top)
+m1n.drop("repsrc", near.center().x, near.top)
 near_compensation, far_compensation = rppd(left + 6.5, y, rrep_compensation)
 m1n.drop("csrc", near_compensation.center().x, near_compensation.top)
 box("Metal1", left - 0.2, far.bottom, far_compensation.right, far.top)

@@ -8,9 +8,15 @@
 * gate joins the pad directly: the ladder needs no series gate coil
 * the input stage returns through its own pads, vddi and vssi
 .subckt biora RFIN RFOUT EN VDD VSS VDDI VSSI
-Xcore RFIN RFIN SRCN SRCP X1 VBN2 VBT EN VDD VSS VSSI core
-Xstage2 X1 X2 VBN2 VDD VSS stage2
-Xbuffer X2 RFOUT VBT VDD VSS buffer
+Xcore RFIN RFIN SRCN SRCP X1 VBN2 VBT EN VDD_BIAS VSS VSSI core
+Xstage2 X1 X2 VBN2 VDD_STAGE2 VSS stage2
+Xbuffer X2 RFOUT VBT VDD_BUFFER VSS buffer
+
+* zero-volt supply probes for the bias bench. the core's vdd feeds the bias
+* alone, since the input stage draws its current through vddi.
+VBIAS VDD VDD_BIAS 0
+VSTAGE2 VDD VDD_STAGE2 0
+VBUFFER VDD VDD_BUFFER 0
 
 * input coils
 XLP RFIN VSSI coil l={l_shunt}
