@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {3.6 pf dc block, short
+T {6.6 pf dc block, short
 across the band} 340 770 0 0 0.2 0.2 {}
 T {sets the first stage gain} 360 875 0 0 0.2 0.2 {}
 T {lifts the load
 toward 10.6 ghz} 340 970 0 0 0.2 0.2 {}
-T {1.3 pf coupling} 440 735 0 0 0.2 0.2 {}
+T {2.4 pf coupling} 440 735 0 0 0.2 0.2 {}
 T {40 kohm, 80 ns with
 the coupling cap} 695 845 0 0 0.2 0.2 {}
 T {unit of 4, low vdsat
@@ -109,26 +109,26 @@ C {lab_wire.sym} 1000 420 0 0 {name=p12 sig_type=std_logic lab=gate_b}
 C {lab_wire.sym} 1200 215 0 0 {name=p13 sig_type=std_logic lab=peak}
 C {sg13g2_pr/cap_cmim.sym} 240 790 0 0 {name=CL
 model=cap_cmim
-w=48.7e-6
-l=48.7e-6
+w=66.3e-6
+l=66.3e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 240 880 0 0 {name=RL
 w=2u
-l=0.65u
+l=0.51u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=119
+value=100
 }
 C {coil.sym} 240 980 0 0 {name=XLX l=4.79n}
 C {sg13g2_pr/cap_cmim.sym} 560 720 3 0 {name=CCA
 model=cap_cmim
-w=29.3e-6
-l=29.3e-6
+w=39.8e-6
+l=39.8e-6
 m=1
 spiceprefix=X
 }
@@ -159,7 +159,7 @@ l=29.5e-6
 m=1
 spiceprefix=X
 }
-C {coil.sym} 760 590 2 1 {name=XLINT l=2.96n}
+C {coil.sym} 760 590 2 1 {name=XLINT l=3.20n}
 C {sg13g2_pr/cap_cmim.sym} 840 420 3 0 {name=CINT
 model=cap_cmim
 w=9.39e-6

@@ -2,9 +2,9 @@
 
 * input ladder and source coils, shared with the input-stage benches
 .param l_shunt = 3.41n
-.param l_gate = 0.453n
+.param l_gate = 0.450n
 .param l_source_n = 0.599n
-.param l_source_p = 0.561n
+.param l_source_p = 0.763n
 
 * the input stage returns through its own pads, vddi and vssi
 .subckt biora RFIN RFOUT EN VDD VSS VDDI VSSI
@@ -29,28 +29,28 @@ XLSP SRCP VDDI coil l={l_source_p}
 * 30 ohm a mim gives 7.5 ohm on 21.6 pf, the characteristic impedance of the
 * 1 nh supply and 0.2 nh ground wires, so that loop has a q near 1.
 XCD1 VDD DD1 cap_cmim w=60u l=60u m=1
-XRD1 DD1 VSS VSS rppd w=10u l=0.874u m=1 b=0
+XRD1 DD1 VSS VSS rppd w=10u l=0.944u m=1 b=0
 XCD2 VDD DD2 cap_cmim w=60u l=60u m=1
-XRD2 DD2 VSS VSS rppd w=10u l=0.874u m=1 b=0
+XRD2 DD2 VSS VSS rppd w=10u l=0.944u m=1 b=0
 XCD3 VDD DD3 cap_cmim w=60u l=60u m=1
-XRD3 DD3 VSS VSS rppd w=10u l=0.874u m=1 b=0
+XRD3 DD3 VSS VSS rppd w=10u l=0.944u m=1 b=0
 XCD4 VDD DD4 cap_cmim w=60u l=60u m=1
-XRD4 DD4 VSS VSS rppd w=10u l=0.874u m=1 b=0
+XRD4 DD4 VSS VSS rppd w=10u l=0.944u m=1 b=0
 
 * decoupling at the far end of lsp, so srcp has no capacitor to ground.
-* m1p's signal current returns through it, so its damping stays at 10 ohm a
+* m1p's signal current returns through it, so its damping stays near 7 ohm a
 * mim, since more lowered the band floor and raised no k.
 XCI1 VDDI DI1 cap_cmim w=60u l=60u m=1
-XRI1 DI1 VSSI VSS rppd w=20u l=0.54u m=1 b=0
+XRI1 DI1 VSSI VSS rppd w=28u l=0.5u m=1 b=0
 XCI2 VDDI DI2 cap_cmim w=60u l=60u m=1
-XRI2 DI2 VSSI VSS rppd w=20u l=0.54u m=1 b=0
+XRI2 DI2 VSSI VSS rppd w=28u l=0.5u m=1 b=0
 
-* damped tie between the two grounds, 30 ohm and 18.6 pf a branch. stage 2's
+* damped tie between the two grounds, 26 ohm and 25 pf a branch. stage 2's
 * current returns through the vss wire, and without the tie the bounce of vss
 * against vssi takes k below 1 over the bond-wire sweep. a single mim may be
 * 75 um a side at most, so each branch has three.
-XCG1 VSS DG1 cap_cmim w=64.1u l=64.1u m=3
-XRG1 DG1 VSSI VSS rppd w=10u l=0.89u m=1 b=0
-XCG2 VSS DG2 cap_cmim w=64.1u l=64.1u m=3
-XRG2 DG2 VSSI VSS rppd w=10u l=0.89u m=1 b=0
+XCG1 VSS DG1 cap_cmim w=74.7u l=74.7u m=3
+XRG1 DG1 VSSI VSS rppd w=10u l=0.75u m=1 b=0
+XCG2 VSS DG2 cap_cmim w=74.7u l=74.7u m=3
+XRG2 DG2 VSSI VSS rppd w=10u l=0.75u m=1 b=0
 .ends biora
