@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings perfinger fingers clean
+.PHONY: all main test pytest venv signoff datasheet linearity mismatch300 crossings perfinger fingers costs clean
 
 all: venv netlists layout extracted model
 
@@ -103,3 +103,9 @@ fingers:
 
 clean: clean-netlists
 	rm -rf build
+
+# band figures at tt and slow_hot as the surroundings are added one at a
+# time, from the schematic core on the plain card to the extracted core
+costs: all
+	@mkdir -p build; rm -rf build/costs
+	$(PYTHON_VENV)/bin/python benches/costs.py build/costs tt slow_hot | tee build/costs.log

@@ -9,14 +9,15 @@ series rppd drives the 50 ohm load. A beta-multiplier reference whose PTAT
 current is shaped by a CTAT branch sets every current through diode replicas,
 with no amplifier in the bias path.
 
-Unless a figure names another run, it comes from ``signoff run --release
-signoff/biora.toml`` on the sources of this revision (run A, 2026-12-24,
-SIGNOFF OPEN with stack_headroom its one open row, recorded as out of reach;
-8 min 23 s wall on 8 cores). In that run the core (input stage and bias) is
-its layout's extracted netlist (capacitance only), while stage 2, the buffer
-and the coils are schematic. Figures marked schematic come from ``signoff sim
-signoff/biora.toml BENCH --corner CORNER --schematic``, which simulates the
-core's schematic instead.
+Every figure names the run that made it. The section "Surroundings and
+retune" and the sections written with it describe this revision on the
+kit's RF card, with the package on every pin, the wire loads and the
+extracted core, from ``signoff sim signoff/biora.toml BENCH --corner CORNER
+--samples 0`` on these sources unless another run is named. Sections that
+quote run A (``signoff run --release signoff/biora.toml`` on the
+corners-closed design, 2026-12-24, plain card and ideal pins) describe that
+design and were not rerun: Input stage alone, Gain, match and noise over
+the corners, Linearity, Headroom, Mismatch and Corner crossings.
 
 Operating point
 ---------------
@@ -353,42 +354,281 @@ extracted core), against 3.58% from the same command on the previous
 revision. MRC, MPC and MPC2 give most of it, since the compensation loop
 passes their offsets on to VBN1.
 
+Surroundings and retune
+-----------------------
+
+Every whole-amplifier bench runs the signal devices on the kit's RF card
+(rfmode=1), feeds every supply and ground pin through the package model
+(1 nH and 0.2 ohm on VDD and VDDI, 0.2 nH and 0.05 ohm on VSS and VSSI,
+50 fF of pad), carries the well junction of M1p on SRCP in the extracted
+core (40.3 fF from the kit's n-well area and perimeter figures, ``make
+extracted``), and loads each undrawn RF node with at least 40 fF. On these
+surroundings the corners-closed design gave a band floor of 6.10 dB at tt
+and 5.31 dB at slow_hot, with 7.96 dB of ripple and S11 of -4.64 dB at tt
+(sparam bench on the sources before the retune).
+
 Retuned passives
-----------------
+~~~~~~~~~~~~~~~~
+
+The ladder, stage 2 and the buffer were searched over the five corners at
+once, with S21's floor and ripple, S11, S22, the noise figure and K and mu
+over the bond-wire sweep in the cost. The search ran as a throw-away script
+outside the project, and its result is written into the schematics and
+``spice/biora.spice``.
 
 .. list-table::
    :header-rows: 1
 
    * - element
-     - first cut
+     - corners-closed design
      - now
    * - Lp (shunt coil at the pad)
-     - 3.6 nH
      - 2.76 nH
+     - 3.41 nH
    * - Lg (series gate coil)
-     - 0.054 nH
      - none, GATE joins PAD
+     - 0.45 nH
    * - Ls, Lsp
-     - 0.597, 0.596 nH
      - 0.80, 0.56 nH
-   * - Cp (shunt MIM at the pad)
-     - 24 fF
-     - 23 fF
-   * - X1 load rppd, Lx
-     - 177 ohm, 2.92 nH
-     - 326 ohm, 5.07 nH
+     - 0.60, 0.76 nH
+   * - X1 load: Cl, rppd, Lx
+     - 51.6 um MIM, 326 ohm, 5.07 nH
+     - 66.3 um MIM, 100 ohm, 4.79 nH
+   * - M2a, M2b units
+     - 30 um in 15 fingers, 24 um in 12
+     - 24.6 um in 5 fingers, 26.9 um in 3
    * - Lint, Cint
-     - 1.57 nH, 0.90 pF
-     - 2.70 nH, 0.15 pF
-   * - Lch
-     - 6.07 nH
-     - 6.91 nH
+     - 2.70 nH, 10 um MIM
+     - 3.20 nH, 9.39 um MIM
+   * - Lch, Cb
+     - 6.91 nH, 57.7 um MIM
+     - 5.20 nH, 29.5 um MIM
    * - Rpk, Lpk
-     - 25 ohm, 1.33 nH
      - 17 ohm, 1.40 nH
+     - 14.6 ohm, 0.95 nH
+   * - follower units
+     - 34 um in 17 fingers
+     - 22.2 um in 4 fingers
    * - series rppd, Cout
-     - none, 5 pF
-     - 12.7 ohm, 10 pF
+     - 12.7 ohm, one 81.9 um MIM
+     - 10 ohm, three 72.2 um MIMs
+   * - tie from VSS to VSSI
+     - none
+     - two branches of 26 ohm and three 74.7 um MIMs
+
+A single MIM may be 75 um a side at most (the kit's rule MIM.g, 5625 um2), so
+Cout and each tie branch are three MIMs in parallel.
+
+Gain budget
+~~~~~~~~~~~
+
+Node voltages of the sparam deck at slow_hot, saved by a copy of the deck run
+outside the project, give each stage's share of S21. X1 is referred to the
+voltage at RFIN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - input stage, X1 over RFIN
+     - stage 2, X2 over X1
+     - buffer, RFOUT over X2
+     - S21
+   * - 3.1 GHz
+     - 12.1 dB
+     - 1.6 dB
+     - -8.8 dB
+     - 7.2 dB
+   * - 6.85 GHz
+     - 9.5 dB
+     - 7.9 dB
+     - -9.3 dB
+     - 7.4 dB
+   * - 10.6 GHz
+     - 5.2 dB
+     - 11.9 dB
+     - -9.0 dB
+     - 7.1 dB
+
+The follower with its series rppd loses about 9 dB, of which the follower
+itself takes 7.1 to 7.7 dB. A matched follower can't give more than -6 dB,
+because its 1/gm and the series rppd must add to 50 ohm. The input stage and
+stage 2 together give 13.7 to 17.2 dB, and the floor would need 17 dB at
+every frequency with the buffer's loss. At tt (sparam bench) the floor is
+8.51 dB, 1.45 dB above slow_hot.
+
+Block currents at tt (bias bench): input stage 6.49 mA, stage 2 2.78 mA,
+buffer 2.56 mA, bias 0.81 mA. The supply power at fast_hot is 18.56 mW
+(bias bench at fast_hot), so about 4 mA of the 24 mW row is unused. It can't
+buy gain: more current in stage 2 and the buffer raises the loop through the
+shared VSS wire as fast as the floor (S21 band floor, attempt 3).
+
+Cost of each surrounding
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make costs`` adds the surroundings one at a time to signoff's deck of the
+schematic core, and ends with signoff's own deck of the extracted core. The
+core's devices run at pre_layout=1 up to the third step and at pre_layout=0
+from it on, so that step tells the devices' own switch apart from the
+wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt: floor, ripple, S11
+     - slow_hot: floor, ripple, S11
+   * - schematic, plain card, ideal pins
+     - 8.93, 5.26, -4.00 dB
+     - 7.12, 6.10, -4.83 dB
+   * - RF card
+     - 8.24, 5.34, -5.97 dB
+     - 6.56, 5.89, -6.93 dB
+   * - core devices at pre_layout=0
+     - 10.31, 5.27, -4.72 dB
+     - 8.22, 6.39, -5.85 dB
+   * - package
+     - 10.94, 3.02, -11.60 dB
+     - 9.14, 3.61, -8.70 dB
+   * - well junction on SRCP
+     - 10.93, 2.80, -11.77 dB
+     - 9.12, 3.55, -8.68 dB
+   * - 40 fF wire loads
+     - 9.82, 2.30, -10.13 dB
+     - 8.26, 2.65, -8.89 dB
+   * - extracted core
+     - 8.51, 2.51, -13.58 dB
+     - 7.06, 2.65, -10.58 dB
+
+The design was tuned with every surrounding in place, so the early steps are
+off tune, which is why the package step improves the match. The RF card costs
+0.6 to 0.7 dB of floor, the wire loads 0.9 to 1.1 dB and the core's wiring
+1.2 to 1.3 dB, while the devices' pre_layout switch alone gives back 1.7 to
+2.1 dB. Against the corners-closed design on the same surroundings, the
+retune won back 2.41 dB of floor at tt and 1.75 dB at slow_hot, and took the
+ripple from 7.96 to 2.51 dB and S11 from -4.64 to -13.58 dB at tt.
+
+Bond-wire sweep
+~~~~~~~~~~~~~~~
+
+The stability bench sweeps the supply wires at 0.5 and 2 nH, each with either
+ground wire alone at 0 and 0.5 nH. The least K and mu over the sweep are 1.050
+and 1.065 at fast_cold and 1.253 and 1.282 at fast_hot (``signoff sim
+signoff/biora.toml stability --corner CORNER --samples 0``), both with 2 nH on
+the supply wires. Stage 2 returns its current through the VSS wire, and the
+bounce of VSS against VSSI is what sets K. The damped tie between the two
+grounds holds it above 1, and the retune's cost held K over the sweep, which
+is what limits the floor (S21 band floor, attempts 2 and 3).
+
+Wire loads
+~~~~~~~~~~
+
+Stage 2 and the buffer are not drawn yet, so each of their RF nodes carries a
+wire load (cap_cpara) taken from the figures that the drawn core's extraction
+uses. The kit's Magic extraction rules give the capacitance to the substrate
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - area, aF/um2
+     - fringe, aF/um of edge
+   * - Metal1
+     - 35.0
+     - 39.6
+   * - Metal2
+     - 18.2
+     - 34.8
+   * - Metal3
+     - 12.0
+     - 31.4
+   * - Metal4
+     - 8.9
+     - 29.1
+   * - Metal5
+     - 7.1
+     - 27.5
+   * - TopMetal1
+     - 5.6
+     - 37.4
+
+A 3 um TopMetal1 line then carries 91.6 aF per um and a 2 um Metal5 line
+69.2 aF per um. A via stack from Metal1 to TopMetal1 with 2 by 2 um landings
+adds at most 2.0 fF, counting every landing as if nothing shielded it. The
+routes below are estimates from a floor plan with stage 2 beside the core's
+X1 port and the buffer beside stage 2, each with a stack at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - route
+     - estimate
+     - load in the schematic
+   * - X1, beyond the core's port
+     - 300 um of TopMetal1
+     - 31.4 fF
+     - 40 fF
+   * - M2b's gate
+     - 200 um of Metal5
+     - 17.7 fF
+     - 40 fF
+   * - X2
+     - 350 um of TopMetal1
+     - 36.0 fF
+     - 40 fF
+   * - follower's gate
+     - 150 um of Metal5
+     - 14.3 fF
+     - 40 fF
+   * - follower's source
+     - 200 um of TopMetal1
+     - 22.2 fF
+     - 40 fF
+   * - M2a's drain
+     - 100 um of Metal5, inside stage 2
+     - 10.8 fF
+     - 15 fF
+
+Every load is raised to at least 40 fF, the floor set for an undrawn RF
+node, and M2a's drain, which is local to stage 2,
+keeps 15 fF.
+
+Per-finger second bound
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make perfinger`` runs the sparam and noise benches at every corner on
+signoff's own netlist of the core, one device per finger with no well
+junction, in place of the project's netlist of one device per PCell. The
+per-PCell columns come from the sparam and noise benches on these sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - floor, per PCell
+     - floor, per finger
+     - NF, per PCell
+     - NF, per finger
+   * - tt
+     - 8.51 dB
+     - 7.85 dB
+     - 4.86 dB
+     - 5.30 dB
+   * - slow_hot
+     - 7.06 dB
+     - 6.28 dB
+     - 5.92 dB
+     - 6.42 dB
+   * - fast_hot
+     - 7.72 dB
+     - 7.10 dB
+     - 5.61 dB
+     - 6.10 dB
+
+The per-finger netlist reads lower, because each one-finger device carries
+the RF card's Cgg term for fewer than three fingers.
 
 Schematics as sources
 ---------------------

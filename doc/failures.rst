@@ -279,3 +279,47 @@ its saturation level is then scaled by the ratio of the AC gain to that
 gain, so that the model's small-signal gain stays the AC fit's. The release
 run caught the fault at all five corners (model band minimum -4.22 to
 -3.04 dB).
+
+Gain on the RF card with the package
+------------------------------------
+
+On the kit's RF card, with the package on every pin, the well junction on
+SRCP, 40 fF wire loads and the extracted core, the corners-closed design gave
+a band floor of 6.10 dB at tt and 5.31 dB at slow_hot, 7.96 dB of ripple and
+S11 of -4.64 dB (sparam bench on the sources before the retune).
+
+Cause: each surrounding takes gain (design note, cost of each surrounding),
+and the ladder no longer matched once the input's capacitance grew at the
+top of the band.
+
+Fix: a series gate coil, longer fingers and a retune over the five corners
+with every surrounding in place. The floor is now 8.51 dB at tt and 7.06 dB
+at slow_hot, still short of 10 dB, and the s21 rows stay pending after three
+recorded attempts.
+
+K over the bond-wire sweep
+--------------------------
+
+A retune that left stability out of its cost reached 11.03 dB of floor at tt,
+but with 2 nH on the supply wires and 0.5 nH on VSSI, K fell to 0.45 at
+fast_cold (stability bench on that design, S21 band floor, attempt 2).
+
+Cause: stage 2 returns M2a's current and its bypass through the VSS wire,
+and the bounce of VSS against VSSI reaches the input. On a copy with stage
+2's ground on an ideal node, K read 1.17. S12 was -15 dB near 9.7 GHz.
+
+Fix: a damped tie joins VSS and VSSI, and K and mu over the sweep are in the
+retune's cost. The least K over the sweep is 1.05 (fast_cold), at about
+2.5 dB of floor.
+
+MIM larger than the kit allows
+------------------------------
+
+Cout was one MIM of 81.9 um a side, above the kit's largest MIM of 5625 um2
+(rule MIM.g), and the first retune asked for 125 um.
+
+Cause: the schematic's MIM has no size check, and the core's DRC does not
+see stage 2 and the buffer.
+
+Fix: Cout and each branch of the ground tie are three MIMs in parallel, each
+at most 75 um a side.
