@@ -772,13 +772,13 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4040 720 0 1 {name=RREP
 w=2u
-l=0.79u
+l=0.59u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=138
+value=103
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4220 600 0 0 {name=MOFF1
 l=0.13u
@@ -869,11 +869,11 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5760 720 0 1 {name=RREPC
 w=1.5u
-l=0.79u
+l=0.59u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=183
+value=137
 }

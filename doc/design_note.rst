@@ -455,7 +455,7 @@ itself takes 7.1 to 7.7 dB. A matched follower can't give more than -6 dB,
 because its 1/gm and the series rppd must add to 50 ohm. The input stage and
 stage 2 together give 13.7 to 17.2 dB, and the floor would need 17 dB at
 every frequency with the buffer's loss. At tt (sparam bench) the floor is
-8.51 dB, 1.45 dB above slow_hot.
+8.49 dB, 1.45 dB above slow_hot.
 
 Block currents at tt (bias bench): input stage 6.49 mA, stage 2 2.78 mA,
 buffer 2.56 mA, bias 0.81 mA. The supply power at fast_hot is 18.56 mW
@@ -612,14 +612,14 @@ per-PCell columns come from the sparam and noise benches on these sources.
      - NF, per PCell
      - NF, per finger
    * - tt
-     - 8.51 dB
+     - 8.49 dB
      - 7.85 dB
      - 4.86 dB
      - 5.30 dB
    * - slow_hot
      - 7.06 dB
      - 6.28 dB
-     - 5.92 dB
+     - 5.91 dB
      - 6.42 dB
    * - fast_hot
      - 7.72 dB

@@ -293,7 +293,7 @@ and the ladder no longer matched once the input's capacitance grew at the
 top of the band.
 
 Fix: a series gate coil, longer fingers and a retune over the five corners
-with every surrounding in place. The floor is now 8.51 dB at tt and 7.06 dB
+with every surrounding in place. The floor is now 8.49 dB at tt and 7.06 dB
 at slow_hot, still short of 10 dB, and the s21 rows stay pending after three
 recorded attempts.
 

@@ -121,8 +121,8 @@ logic_pmos = """
 
 # resistors and caps: w, l or size
 rref = ("3u", "21u")
-rrep = ("2u", "0.79u")
-rrep_compensation = ("1.5u", "0.79u")
+rrep = ("2u", "0.59u")
+rrep_compensation = ("1.5u", "0.59u")
 rctat = ("1u", "13.2u")
 rgate_half = ("0.5u", "29.05u")
 ccoupling = "44.7u"

@@ -17,6 +17,6 @@ this revision.
 Runs: ``signoff sim signoff/biora.toml sparam --corner CORNER --samples 0``
 and the stability bench at fast_cold and fast_hot, on this revision.
 
-Result: the floor is 8.51 dB at tt and 7.06 dB at slow_hot, against 6.10
+Result: the floor is 8.49 dB at tt and 7.06 dB at slow_hot, against 6.10
 and 5.31 dB before the retune, with K over the sweep at least 1.05
 (fast_cold). Adopted, with the rows still unmet.

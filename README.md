@@ -10,10 +10,10 @@ shaped by a CTAT branch, biases every stage through diode replicas. It runs
 from one supply of 1.08 to 1.32 V, from -40 to 85 C.
 
 ```
-          Lp                                        Lint + Cint
-RFIN --+--LLL--+--[ core: input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
-       |  VSS  |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
-      pad    GATE   Ls to VSS, Lsp to VDD    choke Lch, bypass Cb        rppd + Cout
+          Lp     Lg                                 Lint + Cint
+RFIN --+--LLL--+-LL-+--[ core: input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
+       |  VSSI      |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
+      pad          GATE  Ls to VSSI, Lsp to VDDI  choke Lch, bypass Cb        rppd + Cout
                           ^ VBN1             load Rpk + Lpk                  ^ VBT
                           |                  ^ VBN2                          |
 EN ----------------[ core: bias: beta multiplier, CTAT shaping, replicas ]--+
