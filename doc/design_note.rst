@@ -367,6 +367,13 @@ surroundings the corners-closed design gave a band floor of 6.10 dB at tt
 and 5.31 dB at slow_hot, with 7.96 dB of ripple and S11 of -4.64 dB at tt
 (sparam bench on the sources before the retune).
 
+The gain budget, the cost table, the block currents and the per-finger bound
+below were run before the replicas' degeneration (RREP and RREPC) was scaled
+to the shorter Ls. That last trim lowered the input-stage current by about
+3% (6.97 mA at fast_hot, core bench) and moved the floor from 8.51 to 8.49 dB
+at tt, while slow_hot stayed at 7.06 dB (sparam bench). The README's
+results table gives the figures of the final sign-off run.
+
 Retuned passives
 ~~~~~~~~~~~~~~~~
 
@@ -455,7 +462,7 @@ itself takes 7.1 to 7.7 dB. A matched follower can't give more than -6 dB,
 because its 1/gm and the series rppd must add to 50 ohm. The input stage and
 stage 2 together give 13.7 to 17.2 dB, and the floor would need 17 dB at
 every frequency with the buffer's loss. At tt (sparam bench) the floor is
-8.49 dB, 1.45 dB above slow_hot.
+8.51 dB, 1.45 dB above slow_hot.
 
 Block currents at tt (bias bench): input stage 6.49 mA, stage 2 2.78 mA,
 buffer 2.56 mA, bias 0.81 mA. The supply power at fast_hot is 18.56 mW
@@ -612,7 +619,7 @@ per-PCell columns come from the sparam and noise benches on these sources.
      - NF, per PCell
      - NF, per finger
    * - tt
-     - 8.49 dB
+     - 8.51 dB
      - 7.85 dB
      - 4.86 dB
      - 5.30 dB

@@ -44,85 +44,60 @@ a supply pin, 0.2 nH and 0.05 ohm on a ground pin, 50 fF of pad).
 
 ## Results
 
-The figures below come from the final CI run, `.ci/run` on a clean clone on
-2026-12-24 with an empty HOME, which took 10 min 13 s of wall time on 8 cores in
-all. Its `signoff run signoff/biora.toml` ended SIGNOFF OPEN, with 284 s
-for the rows and 222 s for the faults (all three planted faults caught),
-and its `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC clean, LVS
-matched, the layout fault caught). Its values.csv is identical to that of the
-release run below. In every bench of the whole amplifier the
-core (input stage and bias) is the extracted netlist of its layout
-(capacitance only), and stage 2, the buffer and the coils are schematic;
-signoff's values.csv labels every figure "schematic" for that reason. Rows
-marked model are read from the Verilog-A model fitted at that corner by the
-model bench. Worst is the worst value over the five corners (tt, slow_cold,
-slow_hot, fast_cold, fast_hot) where the row applies.
+The figures below come from `signoff run signoff/biora.toml` and `signoff run
+signoff/core.toml` on these sources (2026-12-24), which ended SIGNOFF OPEN and
+SIGNOFF PASS. Every whole-amplifier bench runs the signal devices on the
+kit's RF card, feeds every supply and ground pin through the package model,
+loads each undrawn RF node with at least 40 fF, and simulates the core as the
+project's extracted netlist of one device per PCell with M1p's well junction.
+Stage 2, the buffer and the coils are schematic. Worst is the worst value over
+the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) where the row
+applies.
 
-| row | limit | worst | at | netlist | status |
-|---|---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 14.38 dB | tt | extracted core | met |
-| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -11.68 dB | tt | extracted core | met |
-| S21, 3.1 to 10.6 GHz | at least 10 dB | 12.74 dB | slow_hot | extracted core | met |
-| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.81 dB | slow_cold | extracted core | met |
-| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 4.70 dB | slow_hot | extracted core | met |
-| K, 0.5 to 30 GHz | above 1 | 14.32 | fast_cold | extracted core | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.775 | tt | extracted core | met |
-| settling after a 10 us supply ramp | at most 2 us | 0.04 us | slow_cold | extracted core | met |
-| settling after enable rises | at most 2 us | 1.08 us | slow_hot | extracted core | met |
-| input-stage current, sigma over mean, 30 samples | at most 5% | 2.45% | tt | extracted core | met |
-| supply power at 1.2 V, 27 C | at most 24 mW | 16.62 mW | tt | extracted core | met |
-| noise figure at 6.85 GHz (stretch) | at most 4 dB | 2.86 dB | tt | extracted core | met |
-| model against transistors, S21 at 6.85 GHz | at most 1 dB | 0.051 dB | fast_cold | model and extracted core | met |
-| IIP3 at 6.85 GHz (stretch) | at least -10 dBm | -16.45 dBm | slow_cold | model | missed |
-| S21 band minimum (own row) | at least 12 dB | 12.74 dB | slow_hot | extracted core | met |
-| S21 band maximum (own row) | at most 20 dB | 17.07 dB | fast_cold | extracted core | met |
-| S21 ripple in the band (own row) | at most 3 dB | 2.19 dB | fast_hot | extracted core | met |
-| S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -12.17 dB | slow_cold | extracted core | met |
-| supply power at every corner (own row) | at most 24 mW | 22.09 mW | fast_hot | extracted core | met |
-| input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.95% | slow_hot | extracted core | met |
-| least Vds of the stacked devices (own row) | at least 0.40 V | 0.250 V | slow_cold | extracted core | unmet, out of reach |
-| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.256 V | slow_hot | extracted core | met |
-| two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.75 dBm | tt | extracted core | missed |
-| group delay variation, tt (own stretch row) | at most 30 ps | 38.1 ps | tt | extracted core | missed |
-| S21 band minimum of the model (own row) | at least 12 dB | 12.85 dB | slow_hot | model | met |
-| model IIP3 against the transistors' (own row) | within 2 dB | 1.15 dB | tt | model and extracted core | met |
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 8.49 dB | tt | unmet, out of reach |
+| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -13.48 dB | tt | met |
+| S21, 3.1 to 10.6 GHz | at least 10 dB | 7.06 dB | slow_hot | unmet, out of reach |
+| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.78 dB | slow_hot | met |
+| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 5.91 dB | slow_hot | unmet |
+| K, 0.5 to 30 GHz | above 1 | 1.348 | fast_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.438 | fast_hot | met |
+| settling after a 10 us supply ramp | at most 2 us | 0.05 us | slow_cold | met |
+| settling after enable rises | at most 2 us | 0.89 us | slow_hot | met |
+| input-stage current, sigma over mean, 30 samples | at most 5% | 3.98% | tt | met |
+| supply power at 1.2 V, 27 C | at most 24 mW | 15.36 mW | tt | met |
+| noise figure at 6.85 GHz (stretch) | at most 4 dB | 3.75 dB | tt | met |
+| model against transistors, S21 at 6.85 GHz | at most 1 dB | no value at slow_hot | slow_hot | unmet, the model's fit misses |
+| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | not measured at slow_hot | slow_hot | missed |
+| least Vds of the stacked devices (own row) | at least 0.40 V | 0.239 V | slow_cold | unmet, out of reach |
+| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.261 V | slow_hot | met |
+| two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.36 dBm | tt | missed |
+| S21 band minimum (own row) | at least 12 dB | 7.06 dB | slow_hot | unmet, out of reach |
+| S21 band maximum (own row) | at most 20 dB | 11.77 dB | slow_cold | met |
+| S21 ripple in the band (own row) | at most 3 dB | 2.85 dB | slow_cold | met |
+| S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -15.63 dB | fast_hot | met |
+| supply power at every corner (own row) | at most 24 mW | 18.26 mW | fast_hot | met |
+| input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.36% | slow_hot | met |
+| group delay variation, tt (own stretch row) | at most 30 ps | 31.6 ps | tt | missed |
+| S21 band minimum of the model (own row) | at least 12 dB | no value at slow_hot | slow_hot | unmet |
+| model IIP3 against the transistors' (own row) | within 2 dB | 0.21 dB | tt | met |
+| K over the bond-wire sweep (own row) | above 1 | 1.053 | fast_cold | met |
+| mu over the bond-wire sweep (own row) | above 1 | 1.068 | fast_cold | met |
 
-The core's own configuration gives 5.65 to 6.38 mA of input-stage current
-over the five corners (row 5 to 7 mA), a largest tie distance of 10.3 um
-(LU.b, at most 20 um) and no wide-metal spacing violation, on 28869 um2 of
-core with 1372 fF of wiring.
+The fault check caught all three planted faults of the amplifier and the
+layout fault of the core. The core's own rows give an input-stage current of
+at most 6.97 mA at fast_hot (row 5 to 7 mA, core bench). The design note
+gives the gain budget, the cost of each surrounding, the bond-wire sweep and
+the per-finger second bound, and `doc/attempts/` holds the attempts on the
+rows recorded as out of reach.
 
-`signoff run --release signoff/biora.toml` was run once on these sources
-(2026-12-24, 8 min 23 s of wall time on 8 cores) and ended SIGNOFF OPEN:
-21 of 22 rows passed, and the one open row is stack_headroom, recorded as out
-of reach with its three attempts. Its fault check caught all three planted
-faults, the interstage-cap fault at all five corners (the model's band
-minimum fell to -4.22 to -3.04 dB). The datasheet's table and plots come from
-that run (`make datasheet`), and so do the model's P1dB and IIP3 at 3.1, 6.85
-and 10.6 GHz (`make linearity`, in the datasheet).
-
-`signoff/pending`, which CI prints, holds:
-
-- `biora:spec:stack_headroom`: 0.25 V at slow_cold (M2a and M1n) against
-  0.40 V, out of reach after three recorded attempts
-  (`doc/attempts/stack_headroom_*.rst`). Every row of the specification
-  holds at both slow corners.
-- `passive_crossings`: outside CI, at the crossings of process and passives
-  (`make crossings`), the project's rows miss: S21's floor 10.66 dB (ss, bcs,
-  85 C) and 11.94 dB (ff, wcs, 85 C) against 12 dB, the ripple 5.44 dB and
-  the supply change 11.4% (ss, bcs, 85 C). The reference's current follows
-  rppd about as 1/R, and three recorded attempts
-  (`doc/attempts/passive_crossings_*.rst`) found no design that holds them.
-  Every row of the specification holds there.
-- `notch`: the switchable 5 GHz interstage notch is later work.
-- `stretch_iip3` and `stretch_group_delay`: the missed stretch targets, IIP3
-  at 6.85 GHz (model -16.45 dBm at slow_cold, transistors -13.75 dBm at tt,
-  against -10 dBm) and the group delay's half span at tt (38.1 ps against
-  30 ps), with their reasons.
-
-Runs outside CI are in the design note: `make mismatch300` gave a sigma over
-mean of 2.63% over 300 samples, and `make crossings` found every row of the
-specification held at the crossings of the ranges.
+`signoff/pending`, which CI prints, lists every row above that is not met,
+with its figure and reason, and the parts not built yet: the current-density
+sizing of the core, the Vdsat margin row with the divider on M1p's gate, the
+pull-down on EN, the band linearity targets, the notch, and the two 'tool:'
+rows on signoff's per-finger extraction and its LVS of RF devices, each with
+the project's own check that stands in.
 
 ## Commands
 
@@ -143,7 +118,8 @@ for CI are make targets whose results are recorded in the design note:
 `make crossings` (each bench at the crossings of the ranges, from
 `runs/crossings.toml`) and `make perfinger` (sparam and noise at every corner
 on signoff's own netlist of the core, one device per finger, from
-`runs/perfinger.toml`). `make layout-plot` redraws `doc/core_layout.png`.
+`runs/perfinger.toml`) and `make costs` (the band figures as the surroundings are added one
+at a time). `make layout-plot` redraws `doc/core_layout.png`.
 `make fingers` prints fT, fmax, input resistance and Cgg of one unit of
 each signal device over its finger width at tt (`benches/fingers.sp`, about
 a second, also run by the tests), the table of the design note's section
