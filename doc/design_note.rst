@@ -214,6 +214,10 @@ For M2a, M2b and MF, fmax is within 0.2% of its peak at fingers of 6.4,
 15% less fT and 11 to 15% less fmax at the same current density. M2b sits
 one finger above the two-finger step, which would cost it 17% of fT.
 
+The retune kept those finger counts and changed the unit widths to 24.6,
+26.9 and 22.2 um for M2a, M2b and the follower (fingers of 4.9, 9.0 and
+5.55 um). The sweep was not rerun at those widths.
+
 Bias reference
 --------------
 
