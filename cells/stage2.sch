@@ -13,8 +13,8 @@ T {2.4 pf coupling} 440 735 0 0 0.2 0.2 {}
 T {40 kohm, 80 ns with
 the coupling cap} 695 845 0 0 0.2 0.2 {}
 T {unit of 4, low vdsat
-for the stack, 4.9 um
-fingers at the fmax peak} 1235 800 0 0 0.2 0.2 {}
+for the stack, five
+4.9 um fingers} 1235 800 0 0 0.2 0.2 {}
 T {resonates near the
 upper band edge} 620 540 0 0 0.2 0.2 {}
 T {with lint and m2b cgs} 890 440 0 0 0.2 0.2 {}
