@@ -62,7 +62,6 @@ def variant(cells, deck, step, well):
 
 
 def run(folder, spiceinit):
-    folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
