@@ -17,7 +17,7 @@ CENTRE = 6.85e9
 FREQUENCY_UNIT = 1e9
 BLOCK_NAMES = ("input", "stage2", "buffer")
 COEFFICIENT_NAMES = ("b2", "b1", "b0", "a1", "a0")
-MAX_SECTIONS = 3
+MAX_SECTIONS = 4
 UNITY_SECTION = (1.0, 1.0, 1.0, 1.0, 1.0)
 # the model's default, a limiter that never acts at the model's levels
 LINEAR_SATURATION = 1e3
