@@ -14,9 +14,11 @@ CASES = Path(__file__).parent / "cases"
 SWEEP = np.linspace(0.5e9, 30e9, 591)
 SIGNAL = (SWEEP >= 3.1e9) & (SWEEP <= 10.6e9)
 
-# known cascade: input bandpass and low-pass with a notch, stage2 low-pass, flat buffer
+# known cascade: input bandpass and low-pass with a notch, stage2 low-pass
+# with a peak and two notches in all four sections, flat buffer
 INPUT = fit.Block(3.0, [(0.0, 2.0, 0.0, 2.0, 40.0), (0.2, 0.5, 60.0, 3.0, 90.0)])
-STAGE2 = fit.Block(2.0, [(0.0, 0.0, 20.0, 5.0, 25.0)])
+STAGE2 = fit.Block(2.0, [(0.0, 0.0, 20.0, 5.0, 25.0), (1.0, 6.0, 36.0, 2.0, 36.0),
+                         (0.5, 0.2, 200.0, 6.0, 100.0), (0.4, 0.3, 500.0, 8.0, 400.0)])
 BUFFER = fit.Block(0.8, [])
 INPUT_NOISE = 1e-19
 STAGE2_NOISE = 4e-19
@@ -41,6 +43,24 @@ def test_block_fitted_back():
     assert sorted(section[3:] for section in block.sections) == [
         pytest.approx((3.0, 16.0), rel=1e-6), pytest.approx((4.0, 100.0), rel=1e-6)]
     np.testing.assert_allclose(numerator(block), numerator(known), rtol=1e-6, atol=1e-6)
+
+
+def test_four_sections_fitted_back():
+    block = fit.fit_block(SWEEP, STAGE2.response(SWEEP), 4)
+
+    inside = (SWEEP >= 1e9) & (SWEEP <= 20e9)
+    ratio = block.response(SWEEP[inside]) / STAGE2.response(SWEEP[inside])
+    assert np.max(np.abs(ratio - 1)) < 1e-3
+    assert sorted(section[3:] for section in block.sections) == [
+        pytest.approx(section[3:], rel=1e-6) for section in sorted(STAGE2.sections, key=lambda known: known[3:])]
+
+
+def test_sections_beyond_the_model_fail():
+    with pytest.raises(fit.FitError, match="1 to 4"):
+        fit.fit_block(SWEEP, STAGE2.response(SWEEP), 5)
+    five = fit.Block(1.0, [fit.UNITY_SECTION] * 5)
+    with pytest.raises(fit.FitError, match="stage2 has 5 sections"):
+        fit.model_card([INPUT, five, BUFFER], 0.0, 0.0)
 
 
 def test_too_few_sections_fail():
