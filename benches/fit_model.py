@@ -21,7 +21,7 @@ OSDI = ROOT / "build" / "model" / "biora.osdi"
 
 CENTRE = 6.85e9
 BAND = (3.1e9, 10.6e9)
-SECTIONS = {"input": 3, "stage2": 3, "buffer": 3}
+SECTIONS = {"input": 4, "stage2": 4, "buffer": 3}
 
 # each block's input and output node, and where its own runs drive it
 PROBES = {

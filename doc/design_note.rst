@@ -948,7 +948,7 @@ Behavioural model
 ``model/biora.va`` is a two-port with 50 ohm at both ports and three blocks
 in cascade, as the amplifier has them: the input block (from the source's emf
 through the ladder and the pair to X1), stage 2 (X1 to X2) and the buffer (X2
-into the 50 ohm load). Each block is a gain, three second-order sections
+into the 50 ohm load). Each block is a gain, four second-order sections
 built from internal nodes and ddt, and a tanh limiter whose saturation level
 is the block's largest output amplitude. A white noise source at the input
 block's input and one at stage 2's input give the noise figure. The output is
@@ -961,9 +961,10 @@ from runs of the blocks alone, never from the whole amplifier's S21:
 
 * an AC run of each block on transistors, inside the whole amplifier so that
   it carries its real load, with stage 2 and the buffer each driven by a
-  series source placed between their driver and their input. Three
-  second-order sections are fitted to each block's response from 1 to
-  20 GHz, weighted to the band and within 0.2 dB across it;
+  series source placed between their driver and their input. Four
+  second-order sections are fitted to the response of the input block and
+  of stage 2, and three to the buffer's (its fourth stays a unity pass),
+  from 1 to 20 GHz, weighted to the band and within 0.2 dB across it;
 * a transient at 6.85 GHz of each block at four amplitudes (20 to 200 mV
   peak of the incident wave for the input block, 20 to 350 mV at the input
   of stage 2 and of the buffer; 1 ns to settle, then ten periods). The
