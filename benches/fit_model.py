@@ -152,7 +152,10 @@ def fit_blocks(folder):
         # the input block is referred to the incident wave at rfin
         if block == "input":
             response = 2 * response
-        fitted = fit.fit_block(frequency, response, sections)
+        try:
+            fitted = fit.fit_block(frequency, response, sections)
+        except fit.FitError as error:
+            raise fit.FitError(f"{block}: {error}") from None
 
         amplitudes = [fundamental(folder / block / f"compression_{index}.txt")
                       for index in range(len(AMPLITUDES[block]))]

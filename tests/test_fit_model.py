@@ -1,9 +1,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import fit
+from rfmeasure import write_wrdata
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 import fit_model  # noqa: E402
@@ -44,6 +46,17 @@ def test_missing_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(fit_model, "OSDI", tmp_path / "none.osdi")
     with pytest.raises(fit_model.ModelError, match="make model"):
         fit_model.run(tmp_path, "header.spice", "cells.spice", "tt")
+
+
+def test_section_miss_names_the_block(tmp_path, monkeypatch):
+    frequency = np.linspace(0.5e9, 20e9, 391)
+    known = fit.Block(2.5, [(0.0, 1.2, 0.0, 3.0, 16.0), (0.3, 0.0, 90.0, 4.0, 100.0)])
+    (tmp_path / "stage2").mkdir()
+    write_wrdata(tmp_path / "stage2" / "response.txt", frequency,
+                 [np.ones(frequency.shape, dtype=complex), known.response(frequency)])
+    monkeypatch.setattr(fit_model, "SECTIONS", {"stage2": 1})
+    with pytest.raises(fit.FitError, match="^stage2: 1 sections miss"):
+        fit_model.fit_blocks(tmp_path)
 
 
 def tanh_card():
