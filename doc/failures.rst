@@ -323,3 +323,21 @@ see stage 2 and the buffer.
 
 Fix: Cout and each branch of the ground tie are three MIMs in parallel, each
 at most 75 um a side.
+
+Model sections short of the input block
+---------------------------------------
+
+After the stage 2 retune the model bench gave no value at slow_hot, because
+three sections missed a block's response by 0.38 dB at 10.6 GHz, more than
+the fit's 0.2 dB bar. The message did not name the block.
+
+Cause: the block was the input block, not stage 2. Its response (source emf
+to X1) has a fourth pole pair just above the band, near 10.9 GHz with a Q of
+about 2.5, so three sections could follow it only by giving up the top of the
+band. Three sections missed the input block by 0.12 to 0.14 dB at the other
+corners, and stage 2 by 0.06 to 0.07 dB at every corner.
+
+Fix: every block of the model has a fourth section, and the input block and
+stage 2 are fitted with four. The fits now miss by at most 0.023 dB (input
+block), 0.026 dB (stage 2) and 0.001 dB (buffer, three sections) at the five
+corners. A miss now names its block.
