@@ -7,10 +7,10 @@ E {}
 T {0.8 pf coupling} 240 330 0 0 0.2 0.2 {}
 T {40 kohm from vdd, 80 ns} 535 170 0 0 0.2 0.2 {}
 T {gm for the output match,
-5.55 um fingers} 820 340 0 0 0.2 0.2 {}
+6.75 um fingers} 820 340 0 0 0.2 0.2 {}
 T {unit of 19, vdsat under
 0.3 v at fast_hot} 755 640 0 0 0.2 0.2 {}
-T {10 ohm, sets s22
+T {13 ohm, sets s22
 with the follower} 1000 520 0 0 0.2 0.2 {}
 T {23 pf in three mims, as
 one may be 75 um a side} 1220 520 0 0 0.2 0.2 {}
@@ -55,8 +55,8 @@ C {lab_wire.sym} 820 480 0 0 {name=p7 sig_type=std_logic lab=source}
 C {lab_wire.sym} 1110 480 0 0 {name=p8 sig_type=std_logic lab=series}
 C {sg13g2_pr/cap_cmim.sym} 360 360 3 0 {name=CCG
 model=cap_cmim
-w=23.4e-6
-l=23.4e-6
+w=23.2e-6
+l=23.2e-6
 m=1
 spiceprefix=X
 }
@@ -72,7 +72,7 @@ value=40k
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 360 0 0 {name=MF[1:4]
 l=0.13u
-w=22.2u
+w=27u
 ng=4
 m=1
 rfmode=1
@@ -88,14 +88,14 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1040 480 3 0 {name=RS
-w=20u
+w=15.6u
 l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=10.0
+value=12.8
 }
 C {sg13g2_pr/cap_cmim.sym} 1180 480 3 0 {name=COUT
 model=cap_cmim

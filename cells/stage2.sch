@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {6.6 pf dc block, short
+T {5.5 pf dc block, short
 across the band} 340 770 0 0 0.2 0.2 {}
 T {sets the first stage gain} 360 875 0 0 0.2 0.2 {}
 T {lifts the load
 toward 10.6 ghz} 340 970 0 0 0.2 0.2 {}
-T {2.4 pf coupling} 440 735 0 0 0.2 0.2 {}
+T {1.6 pf coupling} 440 735 0 0 0.2 0.2 {}
 T {40 kohm, 80 ns with
 the coupling cap} 695 845 0 0 0.2 0.2 {}
 T {unit of 4, low vdsat
@@ -22,13 +22,15 @@ T {40 kohm from vdd} 935 250 0 0 0.2 0.2 {}
 T {cint to m2b} 1055 530 0 0 0.2 0.2 {}
 T {low vgs leaves
 m2a headroom, three
-9 um fingers} 1300 370 0 0 0.2 0.2 {}
+9.7 um fingers} 1300 370 0 0 0.2 0.2 {}
 T {rf choke, dc
 path to m2b} 1100 550 0 0 0.2 0.2 {}
-T {1.3 pf, m2b source
+T {1.5 pf, m2b source
 at ac ground} 1495 600 0 0 0.2 0.2 {}
 T {m2a drain to
 choke and lint} 1375 745 0 0 0.2 0.2 {}
+T {peaks m2a's gate toward
+10.6 ghz, cuts its noise} 1000 755 0 0 0.2 0.2 {}
 T {low drop, sized at fast_hot} 1340 255 0 0 0.2 0.2 {}
 T {shunt peaking} 1300 155 0 0 0.2 0.2 {}
 T {output node to buffer} 1715 445 0 0 0.2 0.2 {}
@@ -52,7 +54,8 @@ N 240 820 240 850 {lab=load_top}
 N 240 910 240 950 {lab=load_coil}
 N 240 1010 240 1080 {lab=VSS}
 N 590 720 680 720 {lab=gate_a}
-N 680 720 1160 720 {lab=gate_a}
+N 680 720 1050 720 {lab=gate_a}
+N 1110 720 1160 720 {lab=gate_m}
 N 680 720 680 770 {lab=gate_a}
 N 680 830 680 960 {lab=VBN2}
 N 1200 750 1200 780 {lab=VSS}
@@ -103,20 +106,21 @@ C {lab_wire.sym} 240 835 0 0 {name=p6 sig_type=std_logic lab=load_top}
 C {lab_wire.sym} 240 935 0 0 {name=p7 sig_type=std_logic lab=load_coil}
 C {lab_wire.sym} 640 720 0 0 {name=p8 sig_type=std_logic lab=gate_a}
 C {lab_wire.sym} 1100 660 0 0 {name=p9 sig_type=std_logic lab=drain_a}
+C {lab_wire.sym} 1135 720 0 0 {name=p14 sig_type=std_logic lab=gate_m}
 C {lab_wire.sym} 1320 500 0 0 {name=p10 sig_type=std_logic lab=source_b}
 C {lab_wire.sym} 760 480 0 0 {name=p11 sig_type=std_logic lab=interstage}
 C {lab_wire.sym} 1000 420 0 0 {name=p12 sig_type=std_logic lab=gate_b}
 C {lab_wire.sym} 1200 215 0 0 {name=p13 sig_type=std_logic lab=peak}
 C {sg13g2_pr/cap_cmim.sym} 240 790 0 0 {name=CL
 model=cap_cmim
-w=66.3e-6
-l=66.3e-6
+w=60.6e-6
+l=60.6e-6
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 240 880 0 0 {name=RL
 w=2u
-l=0.51u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -124,11 +128,11 @@ b=0
 m=1
 value=100
 }
-C {coil.sym} 240 980 0 0 {name=XLX l=4.79n}
+C {coil.sym} 240 980 0 0 {name=XLX l=4.76n}
 C {sg13g2_pr/cap_cmim.sym} 560 720 3 0 {name=CCA
 model=cap_cmim
-w=39.8e-6
-l=39.8e-6
+w=32.3e-6
+l=32.3e-6
 m=1
 spiceprefix=X
 }
@@ -151,15 +155,16 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {coil.sym} 1200 560 2 1 {name=XLCH l=5.20n}
+C {coil.sym} 1080 720 3 0 {name=XLGA l=0.376n}
+C {coil.sym} 1200 560 2 1 {name=XLCH l=5.2n}
 C {sg13g2_pr/cap_cmim.sym} 1480 560 0 0 {name=CB
 model=cap_cmim
-w=29.5e-6
-l=29.5e-6
+w=31.9e-6
+l=31.9e-6
 m=1
 spiceprefix=X
 }
-C {coil.sym} 760 590 2 1 {name=XLINT l=3.20n}
+C {coil.sym} 760 590 2 1 {name=XLINT l=3.45n}
 C {sg13g2_pr/cap_cmim.sym} 840 420 3 0 {name=CINT
 model=cap_cmim
 w=9.39e-6
@@ -179,7 +184,7 @@ value=40k
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 420 0 0 {name=M2B[1:4]
 l=0.13u
-w=26.9u
+w=29u
 ng=3
 m=1
 rfmode=1
@@ -187,16 +192,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1200 260 2 1 {name=RPK
-w=13.7u
+w=12.6u
 l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=14.6
+value=15.9
 }
-C {coil.sym} 1200 160 2 1 {name=XLPK l=0.95n}
+C {coil.sym} 1200 160 2 1 {name=XLPK l=0.948n}
 C {sg13g2_pr/cap_cpara.sym} 1360 700 0 0 {name=CW1
 model=cparasitic
 C=15f

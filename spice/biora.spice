@@ -1,10 +1,10 @@
 * biora top level
 
 * input ladder and source coils, shared with the input-stage benches
-.param l_shunt = 3.41n
-.param l_gate = 0.450n
-.param l_source_n = 0.599n
-.param l_source_p = 0.763n
+.param l_shunt = 3.39n
+.param l_gate = 0.465n
+.param l_source_n = 0.646n
+.param l_source_p = 0.824n
 
 * the input stage returns through its own pads, vddi and vssi
 .subckt biora RFIN RFOUT EN VDD VSS VDDI VSSI
@@ -45,12 +45,12 @@ XRI1 DI1 VSSI VSS rppd w=28u l=0.5u m=1 b=0
 XCI2 VDDI DI2 cap_cmim w=60u l=60u m=1
 XRI2 DI2 VSSI VSS rppd w=28u l=0.5u m=1 b=0
 
-* damped tie between the two grounds, 26 ohm and 25 pf a branch. stage 2's
+* damped tie between the two grounds, 25 ohm and 29 pf a branch. stage 2's
 * current returns through the vss wire, and without the tie the bounce of vss
 * against vssi takes k below 1 over the bond-wire sweep. a single mim may be
-* 75 um a side at most, so each branch has three.
-XCG1 VSS DG1 cap_cmim w=74.7u l=74.7u m=3
-XRG1 DG1 VSSI VSS rppd w=10u l=0.75u m=1 b=0
-XCG2 VSS DG2 cap_cmim w=74.7u l=74.7u m=3
-XRG2 DG2 VSSI VSS rppd w=10u l=0.75u m=1 b=0
+* 75 um a side at most, so each branch has four.
+XCG1 VSS DG1 cap_cmim w=69.5u l=69.5u m=4
+XRG1 DG1 VSSI VSS rppd w=10u l=0.718u m=1 b=0
+XCG2 VSS DG2 cap_cmim w=69.5u l=69.5u m=4
+XRG2 DG2 VSSI VSS rppd w=10u l=0.718u m=1 b=0
 .ends biora
