@@ -371,12 +371,11 @@ surroundings the corners-closed design gave a band floor of 6.10 dB at tt
 and 5.31 dB at slow_hot, with 7.96 dB of ripple and S11 of -4.64 dB at tt
 (sparam bench on the sources before the retune).
 
-The gain budget, the cost table, the block currents and the per-finger bound
-below were run before the replicas' degeneration (RREP and RREPC) was scaled
-to the shorter Ls. That last trim lowered the input-stage current by about
-3% (6.97 mA at fast_hot, core bench) and moved the floor from 8.51 to 8.49 dB
-at tt, while slow_hot stayed at 7.06 dB (sparam bench). The README's
-results table gives the figures of the final sign-off run.
+The gain budget and the block currents below were run before the gate coil
+on M2a and the retune that came with it (section Gate coil on M2a), and
+before the replicas' degeneration (RREP and RREPC) was scaled to the shorter
+Ls. The cost table and the per-finger bound were run on the present design.
+The README's results table gives the figures of the final sign-off run.
 
 Retuned passives
 ~~~~~~~~~~~~~~~~
@@ -395,40 +394,43 @@ outside the project, and its result is written into the schematics and
      - now
    * - Lp (shunt coil at the pad)
      - 2.76 nH
-     - 3.41 nH
+     - 3.39 nH
    * - Lg (series gate coil)
      - none, GATE joins PAD
-     - 0.45 nH
+     - 0.465 nH
    * - Ls, Lsp
      - 0.80, 0.56 nH
-     - 0.60, 0.76 nH
+     - 0.646, 0.824 nH
    * - X1 load: Cl, rppd, Lx
      - 51.6 um MIM, 326 ohm, 5.07 nH
-     - 66.3 um MIM, 100 ohm, 4.79 nH
+     - 60.6 um MIM, 100 ohm, 4.76 nH
+   * - Cca, Lga (M2a's coupling and gate coil)
+     - 36.5 um MIM, none
+     - 32.3 um MIM, 0.376 nH
    * - M2a, M2b units
      - 30 um in 15 fingers, 24 um in 12
-     - 24.6 um in 5 fingers, 26.9 um in 3
+     - 24.6 um in 5 fingers, 29 um in 3
    * - Lint, Cint
      - 2.70 nH, 10 um MIM
-     - 3.20 nH, 9.39 um MIM
+     - 3.45 nH, 9.39 um MIM
    * - Lch, Cb
      - 6.91 nH, 57.7 um MIM
-     - 5.20 nH, 29.5 um MIM
+     - 5.20 nH, 31.9 um MIM
    * - Rpk, Lpk
      - 17 ohm, 1.40 nH
-     - 14.6 ohm, 0.95 nH
+     - 15.9 ohm, 0.948 nH
    * - follower units
      - 34 um in 17 fingers
-     - 22.2 um in 4 fingers
+     - 27 um in 4 fingers
    * - series rppd, Cout
      - 12.7 ohm, one 81.9 um MIM
-     - 10 ohm, three 72.2 um MIMs
+     - 12.8 ohm, three 72.2 um MIMs
    * - tie from VSS to VSSI
      - none
-     - two branches of 26 ohm and three 74.7 um MIMs
+     - two branches of 25 ohm and four 69.5 um MIMs
 
 A single MIM may be 75 um a side at most (the kit's rule MIM.g, 5625 um2), so
-Cout and each tie branch are three MIMs in parallel.
+Cout is three MIMs in parallel and each tie branch four.
 
 Gain budget
 ~~~~~~~~~~~
@@ -490,46 +492,67 @@ wiring.
      - tt: floor, ripple, S11
      - slow_hot: floor, ripple, S11
    * - schematic, plain card, ideal pins
-     - 8.93, 5.26, -4.00 dB
-     - 7.12, 6.10, -4.83 dB
+     - 9.11, 7.06, -2.62 dB
+     - 7.64, 7.39, -3.83 dB
    * - RF card
-     - 8.24, 5.34, -5.97 dB
-     - 6.56, 5.89, -6.93 dB
+     - 8.49, 6.61, -5.63 dB
+     - 7.12, 6.77, -6.79 dB
    * - core devices at pre_layout=0
-     - 10.31, 5.27, -4.72 dB
-     - 8.22, 6.39, -5.85 dB
+     - 10.54, 5.88, -3.57 dB
+     - 8.81, 6.64, -4.59 dB
    * - package
-     - 10.94, 3.02, -11.60 dB
-     - 9.14, 3.61, -8.70 dB
+     - 11.13, 3.87, -10.67 dB
+     - 9.66, 3.96, -9.07 dB
    * - well junction on SRCP
-     - 10.93, 2.80, -11.77 dB
-     - 9.12, 3.55, -8.68 dB
+     - 11.11, 3.34, -10.38 dB
+     - 9.64, 3.47, -9.05 dB
    * - 40 fF wire loads
-     - 9.82, 2.30, -10.13 dB
-     - 8.26, 2.65, -8.89 dB
+     - 10.11, 2.26, -9.47 dB
+     - 8.70, 2.60, -9.18 dB
    * - extracted core
-     - 8.51, 2.51, -13.58 dB
-     - 7.06, 2.65, -10.58 dB
+     - 8.82, 2.50, -12.89 dB
+     - 7.56, 2.62, -10.87 dB
 
 The design was tuned with every surrounding in place, so the early steps are
 off tune, which is why the package step improves the match. The RF card costs
-0.6 to 0.7 dB of floor, the wire loads 0.9 to 1.1 dB and the core's wiring
-1.2 to 1.3 dB, while the devices' pre_layout switch alone gives back 1.7 to
-2.1 dB. Against the corners-closed design on the same surroundings, the
-retune won back 2.41 dB of floor at tt and 1.75 dB at slow_hot, and took the
-ripple from 7.96 to 2.51 dB and S11 from -4.64 to -13.58 dB at tt.
+0.5 to 0.6 dB of floor, the wire loads 0.9 to 1.0 dB and the core's wiring
+1.1 to 1.3 dB, while the devices' pre_layout switch alone gives back 1.7 to
+2.1 dB (``make costs``). Against the corners-closed design on the same
+surroundings, the retune and the gate coil on M2a won back 2.72 dB of floor
+at tt and 2.25 dB at slow_hot, and took the ripple from 7.96 to 2.50 dB and
+S11 from -4.64 to -12.89 dB at tt.
 
 Bond-wire sweep
 ~~~~~~~~~~~~~~~
 
 The stability bench sweeps the supply wires at 0.5 and 2 nH, each with either
-ground wire alone at 0 and 0.5 nH. The least K and mu over the sweep are 1.050
-and 1.065 at fast_cold and 1.253 and 1.282 at fast_hot (``signoff sim
+ground wire alone at 0 and 0.5 nH. The least K and mu over the sweep are 1.049
+and 1.074 at fast_cold and 1.199 and 1.166 at fast_hot (``signoff sim
 signoff/biora.toml stability --corner CORNER --samples 0``), both with 2 nH on
 the supply wires. Stage 2 returns its current through the VSS wire, and the
 bounce of VSS against VSSI is what sets K. The damped tie between the two
 grounds holds it above 1, and the retune's cost held K over the sweep, which
 is what limits the floor (S21 band floor, attempts 2 and 3).
+
+Gate coil on M2a
+~~~~~~~~~~~~~~~~
+
+The noise figure in the band is highest at 10.6 GHz, where the input stage
+gives least gain to X1. Before the coil, ngspice's per-device noise summary
+on the noise bench's deck at slow_hot and 10.6 GHz put 43% of the output
+noise in M2a, 21% in the input pair, 10% in M2b, 9% in the follower and its
+tail and 7% in the rppds of the ground tie, and the noise figure was 5.91 dB
+there (noise bench). M2a's own noise is set against the voltage on its gate,
+and its Cgs loads X1 with the wire load.
+
+Lga (0.376 nH) between Cca and M2a's gates resonates with their Cgs near
+the upper band edge, so the gate swings more than X1 there. Stage 2 and the
+buffer were retuned with it, with the same cost as the retune above. The
+noise figure in the band is now 4.33 dB at tt, 5.31 dB at slow_hot and
+5.05 dB at fast_hot, and the floor 8.82, 7.56 and 7.73 dB (noise and sparam
+benches at each corner). A larger Lga lifts the gain further but takes K over
+the bond-wire sweep below 1 with 0.5 nH on VSSI, so its value is held by the
+stability term of the cost.
 
 Wire loads
 ~~~~~~~~~~
@@ -623,20 +646,20 @@ per-PCell columns come from the sparam and noise benches on these sources.
      - NF, per PCell
      - NF, per finger
    * - tt
-     - 8.51 dB
-     - 7.85 dB
-     - 4.86 dB
-     - 5.30 dB
+     - 8.82 dB
+     - 8.17 dB
+     - 4.33 dB
+     - 4.75 dB
    * - slow_hot
-     - 7.06 dB
-     - 6.28 dB
-     - 5.91 dB
-     - 6.42 dB
+     - 7.56 dB
+     - 6.79 dB
+     - 5.31 dB
+     - 5.80 dB
    * - fast_hot
-     - 7.72 dB
-     - 7.10 dB
-     - 5.61 dB
-     - 6.10 dB
+     - 7.73 dB
+     - 7.27 dB
+     - 5.05 dB
+     - 5.52 dB
 
 The per-finger netlist reads lower, because each one-finger device carries
 the RF card's Cgg term for fewer than three fingers.

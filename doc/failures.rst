@@ -341,3 +341,26 @@ Fix: every block of the model has a fourth section, and the input block and
 stage 2 are fitted with four. The fits now miss by at most 0.023 dB (input
 block), 0.026 dB (stage 2) and 0.001 dB (buffer, three sections) at the five
 corners. A miss now names its block.
+
+Noise figure at the upper band edge
+-----------------------------------
+
+After the retune on the RF card the noise figure in the band was 5.91 dB at
+slow_hot and 5.63 dB at fast_hot, against 5.5 dB, both at 10.6 GHz (noise
+bench).
+
+Cause: at slow_hot and 10.6 GHz, ngspice's per-device noise summary on the
+noise bench's deck put 43% of the output noise in M2a, 21% in the input pair,
+10% in M2b, 9% in the follower and its tail and 7% in the two rppds of the
+ground tie. The input stage gives little gain to X1 at the top of the band,
+where M2a's Cgs and the wire load sit on X1, so M2a's channel noise counts
+for much at the input. More current in stage 2 did not pay: searches with
+M2a at 32 and 36 um (3.6 and 4.5 mA at slow_hot) reached 5.71 and 5.52 dB,
+with the floor down to 6.76 and 5.87 dB (throw-away searches outside the
+project).
+
+Fix: a series coil of 0.376 nH from CCA to M2a's gates resonates with their
+Cgs near the upper band edge, so the gate swings more than X1 there, and
+stage 2 and the buffer were retuned with it. The noise figure in the band is
+now 5.31 dB at slow_hot and 5.05 dB at fast_hot, and the floor rose from
+7.06 to 7.56 dB at slow_hot (noise and sparam benches).
