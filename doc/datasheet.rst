@@ -122,12 +122,15 @@ process, supply and temperature. The slow corners take the kit's worst-case
 Electrical characteristics
 --------------------------
 
-Every figure comes from the release run of ``signoff run --release
+Every figure comes from the sign-off run of ``signoff run
 signoff/biora.toml`` on the sources of this revision (2026-12-24, SIGNOFF
-OPEN with stack_headroom its one open row, recorded as out of reach). In
-every bench of the whole amplifier the core is the extracted netlist of its
-layout (capacitance only), while stage 2, the
-buffer and the coils are schematic. Min and max are taken over the corners at
+OPEN). Its open rows are the S21 band floors, the model's floor and
+stack_headroom, each recorded as out of reach. In every bench of the whole
+amplifier the signal devices run on the kit's RF card, every supply and
+ground pin is fed through the package model, and the core is the project's
+extracted netlist of its layout (one device per PCell, wiring capacitance and
+M1p's well junction), while stage 2, the buffer and the coils are schematic
+with 40 fF wire loads. Min and max are taken over the corners at
 which a row runs, and typ is the figure at tt. A row marked stretch is a goal
 that is printed and gates no sign-off. Rows whose source is the model are read
 from the Verilog-A model of the amplifier.
@@ -172,11 +175,12 @@ Linearity
 ---------
 
 The model's P1dB and IIP3 at 3.1, 6.85 and 10.6 GHz come from ``make
-linearity`` on the models fitted in the release run named above: a
+linearity`` on the models fitted in the sign-off run named above: a
 single-tone sweep for P1dB, and two tones 100 MHz apart at -45 and -35 dBm
 for IIP3. Every figure here is the model's. The one point where a
-transistor run compares them, tt at 6.85 GHz, has the model's IIP3 1.15 dB
-below the transistors' -13.75 dBm; no transistor run checks the others.
+transistor run compares them, tt at 6.85 GHz, has the model's IIP3 0.20 dB
+below the transistors' -13.25 dBm (model bench). No transistor run checks
+the others.
 
 .. list-table::
    :header-rows: 1
@@ -187,64 +191,64 @@ below the transistors' -13.75 dBm; no transistor run checks the others.
      - IIP3 (dBm)
    * - tt
      - 3.1
-     - -23.51
-     - -14.84
+     - -21.57
+     - -12.89
    * - tt
      - 6.85
-     - -23.71
-     - -14.83
+     - -22.26
+     - -13.35
    * - tt
      - 10.6
-     - -23.78
-     - -15.01
+     - -22.08
+     - -13.32
    * - slow_cold
      - 3.1
-     - -25.08
-     - -16.46
+     - -22.72
+     - -14.08
    * - slow_cold
      - 6.85
-     - -25.21
-     - -16.38
+     - -23.18
+     - -14.29
    * - slow_cold
      - 10.6
-     - -25.10
-     - -16.34
+     - -21.94
+     - -13.19
    * - slow_hot
      - 3.1
-     - -22.39
-     - -13.69
+     - -20.49
+     - -11.83
    * - slow_hot
      - 6.85
-     - -23.16
-     - -14.28
+     - -21.30
+     - -12.38
    * - slow_hot
      - 10.6
-     - -23.20
-     - -14.45
+     - -20.56
+     - -11.71
    * - fast_cold
      - 3.1
-     - -23.81
-     - -15.17
+     - -21.70
+     - -13.01
    * - fast_cold
      - 6.85
-     - -23.93
-     - -15.07
+     - -22.67
+     - -13.76
    * - fast_cold
      - 10.6
-     - -23.95
-     - -15.18
+     - -23.13
+     - -14.36
    * - fast_hot
      - 3.1
-     - -22.23
-     - -13.55
+     - -20.24
+     - -11.54
    * - fast_hot
      - 6.85
-     - -22.70
-     - -13.80
+     - -21.51
+     - -12.59
    * - fast_hot
      - 10.6
-     - -22.79
-     - -14.00
+     - -21.99
+     - -13.21
 
 Layout
 ------

@@ -1004,7 +1004,8 @@ The fitted model then runs in ngspice from the OSDI file: AC from 0.5 to
 20 GHz, noise across the band, a single-tone sweep at 6.85 GHz for P1dB, and two tones at
 6.80 and 6.90 GHz at -45 and -35 dBm for IIP3. The same bench runs the whole
 transistor amplifier (extracted core) for S21 at 6.85 GHz and, at tt, the
-transistor two-tone deck. From run A:
+transistor two-tone deck. From the sign-off run of ``signoff/biora.toml``
+on this design:
 
 .. list-table::
    :header-rows: 1
@@ -1015,39 +1016,46 @@ transistor two-tone deck. From run A:
      - NF max, transistors / model
      - model IIP3, P1dB
    * - tt
-     - 14.64 / 14.68 dB
-     - 14.38 / 14.53 dB
-     - 3.77 / 3.80 dB
-     - -14.90, -23.71 dBm
+     - 8.97 / 9.32 dB
+     - 8.82 / 8.74 dB
+     - 4.33 / 5.36 dB
+     - -13.45, -22.26 dBm
    * - slow_cold
-     - 14.85 / 14.89 dB
-     - 14.72 / 14.82 dB
-     - 3.16 / 3.31 dB
-     - -16.45, -25.21 dBm
+     - 9.94 / 10.28 dB
+     - 9.34 / 8.91 dB
+     - 3.58 / 4.28 dB
+     - -14.38, -23.18 dBm
    * - slow_hot
-     - 13.54 / 13.56 dB
-     - 12.74 / 12.85 dB
-     - 4.70 / 4.85 dB
-     - -14.35, -23.16 dBm
+     - 7.68 / 8.08 dB
+     - 7.56 / 7.15 dB
+     - 5.31 / 6.53 dB
+     - -12.47, -21.30 dBm
    * - fast_cold
-     - 15.15 / 15.20 dB
-     - 14.94 / 15.11 dB
-     - 2.97 / 2.93 dB
-     - -15.14, -23.94 dBm
+     - 9.47 / 9.81 dB
+     - 9.13 / 8.93 dB
+     - 3.53 / 4.42 dB
+     - -13.86, -22.67 dBm
    * - fast_hot
-     - 14.84 / 14.86 dB
-     - 14.27 / 14.44 dB
-     - 4.16 / 4.07 dB
-     - -13.87, -22.70 dBm
+     - 8.27 / 8.64 dB
+     - 7.73 / 7.48 dB
+     - 5.05 / 6.23 dB
+     - -12.68, -21.51 dBm
 
-The model follows S21 at 6.85 GHz within 0.051 dB at every corner (the
-model_agreement row, at most 1 dB). Its band minimum lies 0.10 to 0.17 dB
-above the transistors', within the sections' fitting bound, and its noise
-figure within 0.15 dB. At tt its IIP3 of -14.90 dBm lies 1.15 dB below the
-transistors' -13.75 dBm (the model_iip3 row, at most 2 dB). The model's
-two-tone products come from the tanh limiters of stage 2 and the buffer
-alone; where the remaining 1.15 dB comes from in the transistors was not
-traced.
+The model follows S21 at 6.85 GHz within 0.34 to 0.40 dB (the
+model_agreement row, at most 1 dB), while each block's sections follow that
+block's own response within 0.03 dB. The rest comes from the split into
+blocks. On the design before the gate coil on M2a, the product of the three
+blocks' responses from the model bench's block runs, each with its real load,
+lay 0.36 to 0.46 dB above the whole amplifier's S21 at 6.85 GHz (block files
+multiplied by a throw-away script). Coupling between the stages through the
+shared supply and ground wires is the likely cause and was not traced. The model's noise figure lies 0.7 to 1.2 dB
+above the transistors' and no row checks it, so the model is pessimistic on
+noise. At tt its IIP3 of -13.45 dBm lies 0.20 dB below the transistors'
+-13.25 dBm (the model_iip3 row, at most 2 dB).
+
+The corners-closed design (run A) had the model within 0.051 dB of S21 at
+6.85 GHz and within 0.15 dB of the noise figure, with three sections a
+block.
 
 With Cint in stage 2 ten times too small (the interstage_cap fault, run A's
 fault check) S21 at 6.85 GHz falls to between -1.23 and 0.16 dB on the
@@ -1056,12 +1064,13 @@ transistors, the model fitted to the faulted blocks follows it within
 at the five corners, which the model_floor row catches. At tt the fault
 also moves the model's IIP3 4.77 dB from the transistors'.
 
-``make linearity`` runs the model of each corner of run A for P1dB and
-two-tone IIP3 (tones 100 MHz apart at -45 and -35 dBm) at 3.1, 6.85 and
-10.6 GHz; it took 15 s of wall time on 8 cores and is not part of CI. Across
-the band the figures move by 0.8 dB at most at a corner: P1dB runs from
--25.2 dBm (slow_cold) to -22.2 dBm (fast_hot, 3.1 GHz) and IIP3 from -16.5 to
--13.6 dBm. The table is in the datasheet's section on linearity.
+``make linearity`` runs the model of each corner of the last sign-off run for
+P1dB and two-tone IIP3 (tones 100 MHz apart at -45 and -35 dBm) at 3.1,
+6.85 and 10.6 GHz; it took 19 s of wall time on 8 cores and is not part of
+CI. Across the band the figures move by 1.4 dB at most at a corner: P1dB
+runs from -23.2 dBm (slow_cold, 6.85 GHz) to -20.2 dBm (fast_hot,
+3.1 GHz) and IIP3 from -14.4 to -11.5 dBm. The table is in the datasheet's
+section on linearity.
 
 Changes from the published design
 ---------------------------------

@@ -13,7 +13,8 @@ from one supply of 1.08 to 1.32 V, from -40 to 85 C.
           Lp     Lg                                 Lint + Cint
 RFIN --+--LLL--+-LL-+--[ core: input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
        |  VSSI      |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
-      pad          GATE  Ls to VSSI, Lsp to VDDI  choke Lch, bypass Cb        rppd + Cout
+      pad          GATE  Ls to VSSI, Lsp to VDDI  Cca + Lga to M2a            rppd + Cout
+                                                  choke Lch, bypass Cb
                           ^ VBN1             load Rpk + Lpk                  ^ VBT
                           |                  ^ VBN2                          |
 EN ----------------[ core: bias: beta multiplier, CTAT shaping, replicas ]--+
@@ -56,34 +57,34 @@ applies.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 8.49 dB | tt | unmet, out of reach |
-| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -13.48 dB | tt | met |
-| S21, 3.1 to 10.6 GHz | at least 10 dB | 7.06 dB | slow_hot | unmet, out of reach |
-| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.78 dB | slow_hot | met |
-| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 5.91 dB | slow_hot | unmet |
-| K, 0.5 to 30 GHz | above 1 | 1.348 | fast_hot | met |
-| mu, 0.5 to 30 GHz | above 1 | 1.438 | fast_hot | met |
-| settling after a 10 us supply ramp | at most 2 us | 0.05 us | slow_cold | met |
-| settling after enable rises | at most 2 us | 0.89 us | slow_hot | met |
-| input-stage current, sigma over mean, 30 samples | at most 5% | 3.98% | tt | met |
-| supply power at 1.2 V, 27 C | at most 24 mW | 15.36 mW | tt | met |
-| noise figure at 6.85 GHz (stretch) | at most 4 dB | 3.75 dB | tt | met |
-| model against transistors, S21 at 6.85 GHz | at most 1 dB | no value at slow_hot | slow_hot | unmet, the model's fit misses |
-| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | not measured at slow_hot | slow_hot | missed |
-| least Vds of the stacked devices (own row) | at least 0.40 V | 0.239 V | slow_cold | unmet, out of reach |
-| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.261 V | slow_hot | met |
-| two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.36 dBm | tt | missed |
-| S21 band minimum (own row) | at least 12 dB | 7.06 dB | slow_hot | unmet, out of reach |
-| S21 band maximum (own row) | at most 20 dB | 11.77 dB | slow_cold | met |
-| S21 ripple in the band (own row) | at most 3 dB | 2.85 dB | slow_cold | met |
-| S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -15.63 dB | fast_hot | met |
-| supply power at every corner (own row) | at most 24 mW | 18.26 mW | fast_hot | met |
-| input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.36% | slow_hot | met |
-| group delay variation, tt (own stretch row) | at most 30 ps | 31.6 ps | tt | missed |
-| S21 band minimum of the model (own row) | at least 12 dB | no value at slow_hot | slow_hot | unmet |
-| model IIP3 against the transistors' (own row) | within 2 dB | 0.21 dB | tt | met |
-| K over the bond-wire sweep (own row) | above 1 | 1.053 | fast_cold | met |
-| mu over the bond-wire sweep (own row) | above 1 | 1.068 | fast_cold | met |
+| S21, 3.1 to 10.6 GHz, tt | at least 10 dB | 8.82 dB | tt | unmet, out of reach |
+| S11, 3.1 to 10.6 GHz, tt | at most -8 dB | -12.89 dB | tt | met |
+| S21, 3.1 to 10.6 GHz | at least 10 dB | 7.56 dB | slow_hot | unmet, out of reach |
+| S11, 3.1 to 10.6 GHz | at most -8 dB | -10.87 dB | slow_hot | met |
+| noise figure, 3.1 to 10.6 GHz | at most 5.5 dB | 5.31 dB | slow_hot | met |
+| K, 0.5 to 30 GHz | above 1 | 1.424 | fast_hot | met |
+| mu, 0.5 to 30 GHz | above 1 | 1.348 | tt | met |
+| settling after a 10 us supply ramp | at most 2 us | 0.02 us | tt | met |
+| settling after enable rises | at most 2 us | 0.84 us | slow_hot | met |
+| input-stage current, sigma over mean, 30 samples | at most 5% | 3.95% | tt | met |
+| supply power at 1.2 V, 27 C | at most 24 mW | 15.31 mW | tt | met |
+| noise figure at 6.85 GHz (stretch) | at most 4 dB | 3.73 dB | tt | met |
+| model against transistors, S21 at 6.85 GHz | at most 1 dB | 0.40 dB | slow_hot | met |
+| IIP3 at 6.85 GHz, model (stretch) | at least -10 dBm | -14.38 dBm | slow_cold | missed |
+| least Vds of the stacked devices (own row) | at least 0.40 V | 0.238 V | slow_cold | unmet, out of reach |
+| largest Vdsat of the stacked devices (own row) | at most 0.30 V | 0.260 V | slow_hot | met |
+| two-tone IIP3 at 6.85 GHz, transistors (own stretch row) | at least -10 dBm | -13.25 dBm | tt | missed |
+| S21 band minimum (own row) | at least 12 dB | 7.56 dB | slow_hot | unmet, out of reach |
+| S21 band maximum (own row) | at most 20 dB | 12.21 dB | slow_cold | met |
+| S21 ripple in the band (own row) | at most 3 dB | 2.87 dB | slow_cold | met |
+| S22, 3.1 to 10.6 GHz (own row) | at most -10 dB | -16.59 dB | fast_hot | met |
+| supply power at every corner (own row) | at most 24 mW | 18.21 mW | fast_hot | met |
+| input-stage current, 1.32 V against 1.08 V (own row) | within 5% | 2.35% | slow_hot | met |
+| group delay variation, tt (own stretch row) | at most 30 ps | 34.5 ps | tt | missed |
+| S21 band minimum of the model (own row) | at least 12 dB | 7.15 dB | slow_hot | unmet, out of reach |
+| model IIP3 against the transistors' (own row) | within 2 dB | 0.20 dB | tt | met |
+| K over the bond-wire sweep (own row) | above 1 | 1.049 | fast_cold | met |
+| mu over the bond-wire sweep (own row) | above 1 | 1.074 | fast_cold | met |
 
 The fault check caught all three planted faults of the amplifier and the
 layout fault of the core. The core's own rows give an input-stage current of
