@@ -144,12 +144,12 @@ voltage is solved for that current.
      - 0.64 V
      - 0.55 V
 
-With the drain shorted, fT is |h21| at 5 GHz times 5 GHz and fmax is the
-square root of Mason's unilateral gain U at 10.6 GHz times 10.6 GHz, both
-extrapolated at 20 dB/decade. The input resistance rin is the real part of
-1/y11 and Cgg is the imaginary part of y11 over omega, both at 10.6 GHz and
-for one unit. A copy of the deck swept to 300 GHz, run outside the project,
-found M1n at 4 um crossing |h21| = 1 at 50 GHz and U = 1 at 58 GHz, so the
+With the drain shorted, fT is the magnitude of h21 at 5 GHz times 5 GHz and
+fmax is the square root of Mason's unilateral gain U at 10.6 GHz times
+10.6 GHz, both extrapolated at 20 dB/decade. The input resistance rin is the
+real part of 1/y11 and Cgg is the imaginary part of y11 over omega, both at
+10.6 GHz and for one unit. A copy of the deck swept to 300 GHz, run outside the project,
+found M1n at 4 um crossing a unit h21 at 50 GHz and U = 1 at 58 GHz, so the
 columns rank the widths rather than give the devices' limits.
 
 The table as ``make fingers`` prints it:
