@@ -30,7 +30,7 @@ at ac ground} 1495 600 0 0 0.2 0.2 {}
 T {m2a drain to
 choke and lint} 1375 745 0 0 0.2 0.2 {}
 T {peaks m2a's gate toward
-10.6 ghz, cuts its noise} 1000 755 0 0 0.2 0.2 {}
+10.6 ghz, cuts its noise} 860 755 0 0 0.2 0.2 {}
 T {low drop, sized at fast_hot} 1340 255 0 0 0.2 0.2 {}
 T {shunt peaking} 1300 155 0 0 0.2 0.2 {}
 T {output node to buffer} 1715 445 0 0 0.2 0.2 {}
@@ -54,8 +54,8 @@ N 240 820 240 850 {lab=load_top}
 N 240 910 240 950 {lab=load_coil}
 N 240 1010 240 1080 {lab=VSS}
 N 590 720 680 720 {lab=gate_a}
-N 680 720 1050 720 {lab=gate_a}
-N 1110 720 1160 720 {lab=gate_m}
+N 680 720 910 720 {lab=gate_a}
+N 970 720 1160 720 {lab=gate_m}
 N 680 720 680 770 {lab=gate_a}
 N 680 830 680 960 {lab=VBN2}
 N 1200 750 1200 780 {lab=VSS}
@@ -106,7 +106,7 @@ C {lab_wire.sym} 240 835 0 0 {name=p6 sig_type=std_logic lab=load_top}
 C {lab_wire.sym} 240 935 0 0 {name=p7 sig_type=std_logic lab=load_coil}
 C {lab_wire.sym} 640 720 0 0 {name=p8 sig_type=std_logic lab=gate_a}
 C {lab_wire.sym} 1100 660 0 0 {name=p9 sig_type=std_logic lab=drain_a}
-C {lab_wire.sym} 1135 720 0 0 {name=p14 sig_type=std_logic lab=gate_m}
+C {lab_wire.sym} 1100 720 0 0 {name=p14 sig_type=std_logic lab=gate_m}
 C {lab_wire.sym} 1320 500 0 0 {name=p10 sig_type=std_logic lab=source_b}
 C {lab_wire.sym} 760 480 0 0 {name=p11 sig_type=std_logic lab=interstage}
 C {lab_wire.sym} 1000 420 0 0 {name=p12 sig_type=std_logic lab=gate_b}
@@ -155,7 +155,7 @@ rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {coil.sym} 1080 720 3 0 {name=XLGA l=0.376n}
+C {coil.sym} 940 720 3 0 {name=XLGA l=0.376n}
 C {coil.sym} 1200 560 2 1 {name=XLCH l=5.2n}
 C {sg13g2_pr/cap_cmim.sym} 1480 560 0 0 {name=CB
 model=cap_cmim
