@@ -550,9 +550,9 @@ the upper band edge, so the gate swings more than X1 there. Stage 2 and the
 buffer were retuned with it, with the same cost as the retune above. The
 noise figure in the band is now 4.33 dB at tt, 5.31 dB at slow_hot and
 5.05 dB at fast_hot, and the floor 8.82, 7.56 and 7.73 dB (noise and sparam
-benches at each corner). A larger Lga lifts the gain further but takes K over
-the bond-wire sweep below 1 with 0.5 nH on VSSI, so its value is held by the
-stability term of the cost.
+benches of the sign-off run, extracted core). A larger Lga lifts the gain
+further but takes K over the bond-wire sweep below 1 with 0.5 nH on VSSI, so
+its value is held by the stability term of the cost.
 
 Wire loads
 ~~~~~~~~~~

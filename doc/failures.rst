@@ -321,8 +321,9 @@ Cout was one MIM of 81.9 um a side, above the kit's largest MIM of 5625 um2
 Cause: the schematic's MIM has no size check, and the core's DRC does not
 see stage 2 and the buffer.
 
-Fix: Cout and each branch of the ground tie are three MIMs in parallel, each
-at most 75 um a side.
+Fix: Cout is three MIMs in parallel, each at most 75 um a side. The retune
+with the gate coil on M2a asked for 80.3 um MIMs in the ground tie, so each
+tie branch is now four MIMs of 69.5 um.
 
 Model sections short of the input block
 ---------------------------------------
@@ -347,7 +348,7 @@ Noise figure at the upper band edge
 
 After the retune on the RF card the noise figure in the band was 5.91 dB at
 slow_hot and 5.63 dB at fast_hot, against 5.5 dB, both at 10.6 GHz (noise
-bench).
+bench, extracted core).
 
 Cause: at slow_hot and 10.6 GHz, ngspice's per-device noise summary on the
 noise bench's deck put 43% of the output noise in M2a, 21% in the input pair,
@@ -363,4 +364,5 @@ Fix: a series coil of 0.376 nH from CCA to M2a's gates resonates with their
 Cgs near the upper band edge, so the gate swings more than X1 there, and
 stage 2 and the buffer were retuned with it. The noise figure in the band is
 now 5.31 dB at slow_hot and 5.05 dB at fast_hot, and the floor rose from
-7.06 to 7.56 dB at slow_hot (noise and sparam benches).
+7.06 to 7.56 dB at slow_hot (noise and sparam benches of the sign-off run,
+extracted core).
