@@ -8,8 +8,8 @@ current-reused NMOS and PMOS pair. A second current-reused stage with a
 series-resonant interstage lifts the upper band, and a source follower with a
 series rppd drives the 50 ohm load. A beta-multiplier reference with start-up,
 whose PTAT current is shaped by a CTAT branch, biases every stage through
-diode replicas. The amplifier runs from one supply of 1.08 to 1.32 V and is
-turned on by EN.
+diode replicas. The amplifier runs from one supply of 1.08 to 1.32 V on VDD
+and VDDI and is turned on by EN.
 
 Block diagram
 -------------
@@ -18,8 +18,8 @@ Block diagram
 
              Lp                                        Lint + Cint
    RFIN --+--LLL--+--[ core: input_stage ]--X1--[ stage2: M2a -> M2b ]--X2--[ buffer ]-- RFOUT
-          |  VSS  |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
-         pad    GATE   Ls to VSS, Lsp to VDD    choke Lch, bypass Cb        rppd + Cout
+          | VSSI  |    M1n + M1p, Cp            Lx + rppd at X1             follower, tail,
+         pad    GATE   Ls to VSSI, Lsp to VDDI  choke Lch, bypass Cb        rppd + Cout
                              ^ VBN1             load Rpk + Lpk                  ^ VBT
                              |                  ^ VBN2                          |
    EN ----------------[ core: bias: beta multiplier, CTAT shaping, replicas ]--+
@@ -40,7 +40,7 @@ Pins
      - description
    * - RFIN
      - input
-     - 50 ohm RF input, at VSS for DC through Lp
+     - 50 ohm RF input, at VSSI for DC through Lp
    * - RFOUT
      - output
      - 50 ohm RF output, AC-coupled
@@ -49,10 +49,17 @@ Pins
      - CMOS level, high turns every current on
    * - VDD
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, stage 2, the buffer and the bias
    * - VSS
      - supply
-     - ground
+     - ground of stage 2, the buffer, the bias and the substrate
+   * - VDDI
+     - supply
+     - 1.08 to 1.32 V, the input stage's PMOS source coil Lsp and its
+       decoupling
+   * - VSSI
+     - supply
+     - the input stage's return: Ls, Lp and the ladder's shunt capacitor
 
 Operating conditions
 --------------------
@@ -65,7 +72,7 @@ Operating conditions
      - typ
      - max
      - unit
-   * - supply voltage VDD
+   * - supply voltage VDD and VDDI
      - 1.08
      - 1.2
      - 1.32
@@ -126,14 +133,20 @@ Every figure comes from the sign-off run of ``signoff run
 signoff/biora.toml`` on the sources of this revision (2026-12-24, SIGNOFF
 OPEN). Its open rows are the S21 band floors, the model's floor and
 stack_headroom, each recorded as out of reach. In every bench of the whole
-amplifier the signal devices run on the kit's RF card, every supply and
-ground pin is fed through the package model, and the core is the project's
-extracted netlist of its layout (one device per PCell, wiring capacitance and
-M1p's well junction), while stage 2, the buffer and the coils are schematic
-with 40 fF wire loads. Min and max are taken over the corners at
-which a row runs, and typ is the figure at tt. A row marked stretch is a goal
-that is printed and gates no sign-off. Rows whose source is the model are read
-from the Verilog-A model of the amplifier.
+amplifier the signal devices run on the kit's RF card, and the core is the
+project's extracted netlist of its layout (one device per PCell, wiring
+capacitance and M1p's well junction), while stage 2, the buffer and the coils
+are schematic with 40 fF wire loads. Min and max are taken over the corners
+at which a row runs, and typ is the figure at tt. A row marked stretch is a
+goal that is printed and gates no sign-off. Rows whose source is the model
+are read from the Verilog-A model of the amplifier.
+
+Every figure assumes this package, except where a row moves its wires: a
+bond wire of 1 nH and 0.2 ohm on each supply pin (VDD, VDDI), one of 0.2 nH
+and 0.05 ohm on each ground pin (VSS, VSSI), and 50 fF of pad on each supply,
+ground and RF pin, with 50 ohm at RFIN and RFOUT. With 2 nH on the supply
+wires and both ground wires raised together to 0.4 nH, K falls below 1, so
+the stability figures hold only for the ground inductance of this package.
 
 .. include:: characteristics.rst
 

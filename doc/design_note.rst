@@ -17,7 +17,8 @@ extracted core, from ``signoff sim signoff/biora.toml BENCH --corner CORNER
 quote run A (``signoff run --release signoff/biora.toml`` on the
 corners-closed design, 2026-12-24, plain card and ideal pins) describe that
 design and were not rerun: Input stage alone, Gain, match and noise over
-the corners, Linearity, Headroom, Mismatch and Corner crossings.
+the corners, Linearity, Headroom, Mismatch and the crossing table of Corner
+crossings.
 
 Operating point
 ---------------
@@ -526,13 +527,16 @@ Bond-wire sweep
 ~~~~~~~~~~~~~~~
 
 The stability bench sweeps the supply wires at 0.5 and 2 nH, each with either
-ground wire alone at 0 and 0.5 nH. The least K and mu over the sweep are 1.049
-and 1.074 at fast_cold and 1.199 and 1.166 at fast_hot (``signoff sim
-signoff/biora.toml stability --corner CORNER --samples 0``), both with 2 nH on
-the supply wires. Stage 2 returns its current through the VSS wire, and the
-bounce of VSS against VSSI is what sets K. The damped tie between the two
-grounds holds it above 1, and the retune's cost held K over the sweep, which
-is what limits the floor (S21 band floor, attempts 2 and 3).
+ground wire alone at 0 and 0.5 nH and the other at its nominal 0.2 nH. The
+least K and mu over the sweep are 1.049 and 1.074 at fast_cold and 1.199 and
+1.166 at fast_hot (``signoff sim signoff/biora.toml stability --corner CORNER
+--samples 0``), both with 2 nH on the supply wires. Stage 2 returns its
+current through the VSS wire, and the bounce of VSS against VSSI is what sets
+K. The damped tie between the two grounds holds it above 1, and the retune's
+cost held K over the sweep, which is what limits the floor (S21 band floor,
+attempts 2 and 3). With 2 nH on the supply wires and both ground wires
+raised together to 0.4 nH, K falls below 1, so these figures hold only for
+the package's 0.2 nH on each ground wire.
 
 Gate coil on M2a
 ~~~~~~~~~~~~~~~~
@@ -812,13 +816,22 @@ row.
 Corner crossings
 ----------------
 
-``make crossings`` ran the sparam, noise, bias, startup and enable benches
-once at each corner of ``runs/crossings.toml`` (``signoff sim
-runs/crossings.toml BENCH --corner CORNER --samples 0``), on the extracted
-core, outside CI. slow_cold is a corner of the configuration as well and
-gave the same figures as run A. The crossings pair ss devices with bcs
-passives (rppd at 234 ohm per square, against 260) and ff devices with wcs
-passives (286 ohm per square).
+``runs/crossings.toml`` pairs ss devices with bcs passives (rppd at 234 ohm
+per square, against 260) and ff devices with wcs passives (286 ohm per
+square), and holds fast_hot_lowv (ff, 1.08 V, 85 C) as a crossing of supply
+and temperature. On this design the crossings of process against passives
+fail rows of the specification. The noise figure is above 5.5 dB at
+fast_wcs_hot, and the S21 floor is below 10 dB at all four of them, as it is
+at every corner. The project's ripple row misses at fast_wcs_hot and
+slow_bcs_hot. ``make crossings`` has not recorded figures of this design, so
+none are given here.
+
+The table below is of the corners-closed design, from ``make crossings``
+on that design (the sparam, noise, bias, startup and enable benches once at
+each corner of ``runs/crossings.toml``, ``signoff sim runs/crossings.toml
+BENCH --corner CORNER --samples 0``, extracted core, plain card and ideal
+pins, outside CI). slow_cold is a corner of the configuration as well and
+gave the same figures as run A.
 
 .. list-table::
    :header-rows: 1
@@ -872,11 +885,8 @@ passives (286 ohm per square).
      - 0.92%
      - 0.548 V
 
-Every row of the specification holds at every crossing: S21 at least 10 dB,
-S11 at most -8 dB, the noise figure at most 5.5 dB, K at least 16 and mu at
-least 1.74, settling within 0.94 us, and power at most 19.8 mW. S22 reads
--11.5 dB or less. The project's own rows miss at the crossings of process
-against passives:
+On the corners-closed design the project's own rows missed at the
+crossings of process against passives:
 
 * s21_floor: 10.66 dB at slow_bcs_hot and 11.94 dB at fast_wcs_hot, against
   12 dB;
@@ -888,26 +898,25 @@ The cause is the reference's dependence on rppd. Every current of the
 reference is a voltage across rppd: the beta multiplier's unit current and
 MD's current (the beta multiplier's copy less the CTAT current through RC)
 both grow by 1.3 to 1.5 times from wcs to bcs passives, and each replica
-receives their difference, so it follows rppd about as 1/R. From wcs to bcs
-(286 to 234 ohm per square, 18% less) the input-stage current rises by 23%
-at ss and -40 C (5.78 to 7.11 mA), and at ff and -40 C it falls by 22% from
-bcs to wcs (5.65 to 4.42 mA). At ss and 1.08 V the extra current leaves M1n
-and M2a at 0.20 V, below their saturation voltage, so the gain falls and
-tilts, and the replica mirrors leave saturation, so the current rises with
-the supply. With wcs passives at ff the current is 0.75 times typical and
-the gain floor falls below 12 dB.
+receives their difference, so it follows rppd about as 1/R. On the
+corners-closed design, from wcs to bcs (286 to 234 ohm per square, 18% less)
+the input-stage current rose by 23% at ss and -40 C (5.78 to 7.11 mA), and
+at ff and -40 C it fell by 22% from bcs to wcs (5.65 to 4.42 mA). At ss and
+1.08 V the extra current left M1n and M2a at 0.20 V, below their saturation
+voltage, so the gain fell and tilted, and the replica mirrors left
+saturation, so the current rose with the supply. With wcs passives at ff the
+current was 0.75 times typical and the gain floor fell below 12 dB.
 
-Three attempts, recorded in ``doc/attempts/`` and run on the schematic core
-by throw-away scripts outside the project, found no design that holds the
-crossings: reweighting the reference (its dependence on rppd hardly moved),
-scaling every branch by one factor from 0.8 to 1.2 (the two crossings want
-opposite factors), and shaping each branch against the figures (best: a
-ripple of 3.54 dB at ss, 85 C with bcs, and a floor of 12.64 dB on the
-schematic at ff with wcs, about 11.9 dB once extracted). A current that did
-not follow rppd would need a reference not set by a resistor, which was not
-tried. The case stays on the pending list with these figures, and is not
-held as a row, since the crossings run outside CI. No row's limit was
-changed.
+Three attempts on the corners-closed design, recorded in ``doc/attempts/`` and
+run on the schematic core by throw-away scripts outside the project, found no
+design that holds the crossings: reweighting the reference (its dependence on
+rppd hardly moved), scaling every branch by one factor from 0.8 to 1.2 (the
+two crossings want opposite factors), and shaping each branch against the
+figures (best: a ripple of 3.54 dB at ss, 85 C with bcs, and a floor of
+12.64 dB on the schematic at ff with wcs, about 11.9 dB once extracted). A
+current that did not follow rppd would need a reference not set by a resistor,
+which was not tried. The case stays on the pending list as failing, and is not
+held as a row, since the crossings run outside CI. No row's limit was changed.
 
 The drawn core
 --------------

@@ -327,3 +327,23 @@ work. Figures of the fixes are in the design note, each with its run.
        decides stay pending with three recorded attempts.
      - s21, s21_typical, s21_floor and power_corners rows, the gain budget of
        the design note, and the attempt records
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The datasheet omitted VDDI and VSSI, the bond-wire sweep missed
+       K below 1 with 2 nH supplies and 0.4 nH on both grounds, and notes
+       claimed every row held at the crossings.
+     - medium
+     - Pins, package, sweep named, claims withdrawn.
+     - passive_crossings row

@@ -206,12 +206,13 @@ resistance with the contact part included (12.7 and 17.4 ohm at tt).
 Reference current against the resistor corner
 ---------------------------------------------
 
-At the crossings of process against passives (``make crossings``, extracted
-core) the input-stage current was 7.11 mA at ss, -40 C with bcs passives
-against 5.78 mA with wcs, and 4.42 mA at ff, -40 C with wcs passives against
-5.65 mA with bcs. At ss, 85 C and bcs, M1n and M2a were left 0.20 V, S21's
-floor fell to 10.66 dB, the ripple rose to 5.44 dB and the current rose by
-11.4% from 1.08 to 1.32 V.
+On the corners-closed design, at the crossings of process against passives
+(``make crossings``, extracted core, plain card and ideal pins), the
+input-stage current was 7.11 mA at ss, -40 C with bcs passives against 5.78 mA
+with wcs, and 4.42 mA at ff, -40 C with wcs passives against 5.65 mA with bcs.
+At ss, 85 C and bcs, M1n and M2a were left 0.20 V, S21's floor fell to
+10.66 dB, the ripple rose to 5.44 dB and the current rose by 11.4% from 1.08
+to 1.32 V.
 
 Cause: every current of the reference is a voltage across rppd. The beta
 multiplier's unit current and MD's current both grow by 1.3 to 1.5 times from
@@ -223,9 +224,10 @@ corners did not see it.
 
 Fix: none. Three recorded attempts (the reference reweighted, every branch
 scaled, each branch shaped against the figures) found no design that holds
-the crossings; the records are in ``doc/attempts/``. The case is on the
-pending list with its figures. Every row of the specification holds at the
-crossings.
+the crossings; the records are in ``doc/attempts/``. On this design the
+crossings of process against passives fail the noise-figure row at
+fast_wcs_hot and the S21 floor rows and the ripple row, and the case is on
+the pending list as failing.
 
 Model noise figure from a driven stage 2
 ----------------------------------------

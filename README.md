@@ -31,7 +31,7 @@ is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 
 | port | direction | meaning |
 |---|---|---|
-| RFIN | input | 50 ohm RF input, DC at VSS through Lp |
+| RFIN | input | 50 ohm RF input, DC at VSSI through Lp |
 | RFOUT | output | 50 ohm RF output, AC-coupled |
 | EN | input | CMOS level, high turns every current on |
 | VDD | supply | 1.08 to 1.32 V, stage 2, the buffer and the bias |
@@ -41,7 +41,10 @@ is `doc/datasheet.rst`, and the design is described in `doc/design_note.rst`.
 
 Each supply and ground pin has a bond wire of its own. The benches feed every
 pin through the package model of `spice/package.spice` (1 nH and 0.2 ohm on
-a supply pin, 0.2 nH and 0.05 ohm on a ground pin, 50 fF of pad).
+a supply pin, 0.2 nH and 0.05 ohm on a ground pin, 50 fF of pad). With 2 nH
+on the supply wires and both ground wires raised together to 0.4 nH, K falls
+below 1, so the stability figures hold only for the ground inductance of this
+package.
 
 ## Results
 
@@ -83,8 +86,8 @@ applies.
 | group delay variation, tt (own stretch row) | at most 30 ps | 34.5 ps | tt | missed |
 | S21 band minimum of the model (own row) | at least 12 dB | 7.15 dB | slow_hot | unmet, out of reach |
 | model IIP3 against the transistors' (own row) | within 2 dB | 0.20 dB | tt | met |
-| K over the bond-wire sweep (own row) | above 1 | 1.049 | fast_cold | met |
-| mu over the bond-wire sweep (own row) | above 1 | 1.074 | fast_cold | met |
+| K, supply wires at 0.5 and 2 nH, one ground wire at a time at 0 or 0.5 nH, the other at 0.2 nH (own row) | above 1 | 1.049 | fast_cold | met |
+| mu, supply wires at 0.5 and 2 nH, one ground wire at a time at 0 or 0.5 nH, the other at 0.2 nH (own row) | above 1 | 1.074 | fast_cold | met |
 
 The fault check caught all three planted faults of the amplifier and the
 layout fault of the core. The core's own rows give an input-stage current of
